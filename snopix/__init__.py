@@ -1,0 +1,3 @@
+"""Layout primitives and a pulse-frequency-modulation pixel on IHP SG13G2."""
+
+from .build import build  # noqa: F401

@@ -1,0 +1,178 @@
+"""Cell descriptions: one YAML file a cell, or the same arguments to snopix.build()."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import tech
+
+GUARD_RINGS = ("none", "ptap", "ntap", "double")
+PIN_SIDES = ("left", "right", "top", "bottom")
+COMMON_KEYS = ("cell", "kind", "pitch", "guard_ring", "pin_side")
+DEVICE_KEYS = ("w", "l", "fingers")
+
+# the devices of each kind: key -> device type, and keys that fill in others when absent
+KINDS = {
+    "schmitt": {
+        "devices": {
+            "nmos": "nmos",
+            "pmos": "pmos",
+            "nfeedback": "nmos",
+            "pfeedback": "pmos",
+            "nstarve": "nmos",
+            "pstarve": "pmos",
+            "starve": None,
+        },
+        "required": ("nmos", "pmos"),
+        "defaults": {"nfeedback": "nmos", "pfeedback": "pmos", "nstarve": "starve", "pstarve": "starve"},
+    },
+    "starved_inverter": {
+        "devices": {"nmos": "nmos", "pmos": "pmos", "starve": "pmos"},
+        "required": ("nmos", "pmos", "starve"),
+        "defaults": {"pstarve": "starve"},
+    },
+}
+
+
+class DescriptionError(ValueError):
+    """A refused description; the message names the file, the key and the reason."""
+
+    def __init__(self, source, key, reason):
+        super().__init__(f"{source}: {key}: {reason}")
+        self.source = source
+        self.key = key
+        self.reason = reason
+
+
+@dataclass
+class Description:
+    cell: str
+    kind: str
+    pitch: tuple
+    guard_ring: str
+    pin_side: str
+    devices: dict
+    source: str = "<call>"
+    raw: dict = field(default_factory=dict)
+
+    @property
+    def pitch_nm(self):
+        return tuple(int(round(value * 1000)) for value in self.pitch)
+
+
+def load(path):
+    path = Path(path)
+    source = str(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DescriptionError(source, "(file)", f"cannot be read ({error.strerror or error})") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        where = f" at line {mark.line + 1}" if mark else ""
+        raise DescriptionError(source, "(file)", f"is not valid YAML{where}") from None
+    if not isinstance(data, dict):
+        raise DescriptionError(source, "(file)", "does not hold a mapping of keys")
+    return check(data, source)
+
+
+def from_arguments(kind, **arguments):
+    data = dict(arguments)
+    data["kind"] = kind
+    data.setdefault("cell", kind)
+    return check(data, "<call>")
+
+
+def _number(source, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DescriptionError(source, key, f"must be a number in um, not {value!r}")
+    return float(value)
+
+
+def _on_grid(value, step):
+    units = round(value / step)
+    return abs(units * step - value) < 1e-9
+
+
+def check_device(source, key, device_type, block):
+    if not isinstance(block, dict):
+        raise DescriptionError(source, key, "must be a mapping with w, l and fingers")
+    for name in block:
+        if name not in DEVICE_KEYS:
+            raise DescriptionError(source, f"{key}.{name}", f"is not a device key (w, l, fingers)")
+    for name in ("w", "l"):
+        if name not in block:
+            raise DescriptionError(source, f"{key}.{name}", "is missing")
+    width = _number(source, f"{key}.w", block["w"])
+    length = _number(source, f"{key}.l", block["l"])
+    kit_type = device_type or "nmos"
+    minimum_width = tech.minimum_width(kit_type)
+    minimum_length = tech.minimum_length(kit_type)
+    if width < minimum_width - 1e-9:
+        raise DescriptionError(source, f"{key}.w", f"{width:g} um is below the kit minimum of {minimum_width:g} um")
+    if length < minimum_length - 1e-9:
+        raise DescriptionError(source, f"{key}.l", f"{length:g} um is below the kit minimum of {minimum_length:g} um")
+    for name, value in (("w", width), ("l", length)):
+        if not _on_grid(value, tech.MANUFACTURING_GRID):
+            raise DescriptionError(source, f"{key}.{name}", f"{value:g} um is not on the 5 nm grid")
+    fingers = block.get("fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise DescriptionError(source, f"{key}.fingers", f"must be a whole number of at least 1, not {fingers!r}")
+    return {"w": width, "l": length, "fingers": fingers}
+
+
+def check(data, source):
+    kind = data.get("kind")
+    if kind is None:
+        raise DescriptionError(source, "kind", "is missing")
+    if kind not in KINDS:
+        raise DescriptionError(source, "kind", f"'{kind}' is not a known kind ({', '.join(sorted(KINDS))})")
+    spec = KINDS[kind]
+
+    for key in data:
+        if key not in COMMON_KEYS and key not in spec["devices"]:
+            raise DescriptionError(source, key, f"is not a key of a '{kind}' description")
+
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise DescriptionError(source, "cell", f"must be a name of letters, digits and underscores, not {cell!r}")
+
+    pitch = data.get("pitch")
+    if pitch is None:
+        raise DescriptionError(source, "pitch", "is missing")
+    if not isinstance(pitch, (list, tuple)) or len(pitch) != 2:
+        raise DescriptionError(source, "pitch", "must be a width and a height in um")
+    pitch = tuple(_number(source, "pitch", value) for value in pitch)
+    for value, step, axis in ((pitch[0], tech.GRID_X, "width"), (pitch[1], tech.GRID_Y, "height")):
+        if value <= 0 or not _on_grid(value, step):
+            raise DescriptionError(source, "pitch", f"the {axis} {value:g} um is not a multiple of the {step:g} um routing grid")
+
+    guard_ring = data.get("guard_ring", "none")
+    if guard_ring not in GUARD_RINGS:
+        raise DescriptionError(source, "guard_ring", f"{guard_ring!r} is not one of {', '.join(GUARD_RINGS)}")
+    pin_side = data.get("pin_side", "left")
+    if pin_side not in PIN_SIDES:
+        raise DescriptionError(source, "pin_side", f"{pin_side!r} is not one of {', '.join(PIN_SIDES)}")
+
+    devices = {}
+    for key, device_type in spec["devices"].items():
+        if key in data:
+            devices[key] = check_device(source, key, device_type, data[key])
+    for key in spec["required"]:
+        if key not in devices:
+            raise DescriptionError(source, key, "is missing")
+    for key, fallback in spec["defaults"].items():
+        if key not in devices:
+            if fallback not in devices:
+                raise DescriptionError(source, key, f"is missing, and so is {fallback}")
+            devices[key] = dict(devices[fallback])
+    devices.pop("starve", None)
+    # a shared starving size must suit both device types
+    for key in ("nstarve", "pstarve"):
+        if key in devices:
+            check_device(source, key, "nmos" if key == "nstarve" else "pmos", devices[key])
+
+    return Description(cell, kind, pitch, guard_ring, pin_side, devices, source, dict(data))

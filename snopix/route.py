@@ -1,0 +1,194 @@
+"""Wires, contacts, via stacks, the routing grid and pins, in database units (nm)."""
+
+import klayout.db as kdb
+
+from . import tech
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def rule(name):
+    return nm(tech.rule(name))
+
+
+def grid_x():
+    return nm(tech.GRID_X)
+
+
+def grid_y():
+    return nm(tech.GRID_Y)
+
+
+def snap_up(value, step):
+    return -(-value // step) * step
+
+
+class Canvas:
+    """A cell being drawn, with the kit's layers looked up by name."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self._index = {}
+        self.pins = {}
+
+    def index(self, name):
+        if name not in self._index:
+            number, datatype = tech.layer(name)
+            self._index[name] = self.layout.layer(number, datatype)
+        return self._index[name]
+
+    def box(self, name, x1, y1, x2, y2):
+        if x2 < x1:
+            x1, x2 = x2, x1
+        if y2 < y1:
+            y1, y2 = y2, y1
+        self.cell.shapes(self.index(name)).insert(kdb.Box(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def centred(self, name, x, y, width, height):
+        return self.box(name, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
+
+    def polygon(self, name, points):
+        self.cell.shapes(self.index(name)).insert(kdb.Polygon([kdb.Point(x, y) for x, y in points]))
+
+    def text(self, name, string, x, y):
+        self.cell.shapes(self.index(name)).insert(kdb.Text(string, kdb.Trans(kdb.Point(x, y))))
+
+    def region(self, name):
+        return kdb.Region(self.cell.begin_shapes_rec(self.index(name)))
+
+    def pin(self, net, metal, x, y, size=None):
+        """Pin shape and label on a metal, centred at (x, y), which must already hold metal."""
+        size = size or min_width(metal)
+        self.centred(metal + ".pin", x, y, size, size)
+        self.text(metal + ".pin", net, x, y)
+        self.pins.setdefault(net, []).append((metal, x, y))
+
+    def merge(self):
+        """Merge every layer's shapes, so that the GDS holds one polygon for each piece."""
+        for name, layer_index in self._index.items():
+            if name.endswith(".pin") or name.startswith("TEXT"):
+                continue
+            shapes = self.cell.shapes(layer_index)
+            texts = [shape.text for shape in shapes.each() if shape.is_text()]
+            merged = kdb.Region(shapes).merged()
+            shapes.clear()
+            shapes.insert(merged)
+            for text in texts:
+                shapes.insert(text)
+
+
+def min_width(metal):
+    return rule("M1_a") if metal == "Metal1" else rule("Mn_a")
+
+
+def wire(canvas, metal, x1, y1, x2, y2, width=None):
+    """A straight wire of the given width between two points on one axis."""
+    width = width or min_width(metal)
+    half = width // 2
+    if y1 == y2:
+        return canvas.box(metal, min(x1, x2) - half, y1 - half, max(x1, x2) + width - half, y1 + width - half)
+    if x1 == x2:
+        return canvas.box(metal, x1 - half, min(y1, y2) - half, x1 + width - half, max(y1, y2) + width - half)
+    raise ValueError("wires run along x or y only")
+
+
+def contact(canvas, x, y):
+    """A single contact centred at (x, y), without its landing layers."""
+    size = rule("Cnt_a")
+    canvas.centred("Cont", x, y, size, size)
+
+
+def poly_contact(canvas, x, y, horizontal=True):
+    """Contact on a GatPoly pad, with a Metal1 landing whose end caps run along x or y."""
+    size = rule("Cnt_a")
+    pad = size + 2 * rule("Cnt_d")
+    canvas.centred("GatPoly", x, y, pad, pad)
+    contact(canvas, x, y)
+    cap = size + 2 * rule("M1_c1")
+    if horizontal:
+        canvas.centred("Metal1", x, y, cap, size)
+    else:
+        canvas.centred("Metal1", x, y, size, cap)
+
+
+def via(canvas, lower, x, y, horizontal=True):
+    """One via from a metal to the next one up, with both landings; end caps run along x or y."""
+    prefix = "V1" if lower == "Metal1" else "Vn"
+    size = rule(prefix + "_a")
+    canvas.centred(VIAS[lower], x, y, size, size)
+    upper = METALS[METALS.index(lower) + 1]
+    landings = (
+        (lower, rule(prefix + "_c"), rule(prefix + "_c1")),
+        (upper, rule("Mn_c"), rule("Mn_c1")),
+    )
+    for metal, side, end in landings:
+        along = size + 2 * end
+        across = max(size + 2 * side, min_width(metal))
+        if horizontal:
+            canvas.centred(metal, x, y, along, across)
+        else:
+            canvas.centred(metal, x, y, across, along)
+
+
+def via_stack(canvas, bottom, top, x, y, horizontal=True):
+    for metal in METALS[METALS.index(bottom):METALS.index(top)]:
+        via(canvas, metal, x, y, horizontal)
+
+
+def on_grid(x, y):
+    return x % grid_x() == 0 and y % grid_y() == 0
+
+
+def fix_min_area(canvas, metal, area_rule, space_rule):
+    """Grow every island of a metal that is under the minimum area, along x where there is
+    room and else along y, never closer than the spacing rule to another island."""
+    minimum = tech.rule(area_rule) * 1e6
+    space = rule(space_rule)
+    layer_index = canvas.index(metal)
+    merged = kdb.Region(canvas.cell.shapes(layer_index)).merged()
+    added = kdb.Region()
+    for polygon in merged.each():
+        if polygon.area() >= minimum:
+            continue
+        others = merged - kdb.Region(polygon)
+        box = polygon.bbox()
+        grown = None
+        for horizontal in (True, False):
+            extent = box.height() if horizontal else box.width()
+            need = -(-int(minimum) // extent) + 10
+            need = snap_up(need, 10)
+            if horizontal:
+                grow = max(0, need - box.width())
+                candidate = kdb.Box(box.left - grow // 2, box.bottom, box.right + grow - grow // 2, box.top)
+            else:
+                grow = max(0, need - box.height())
+                candidate = kdb.Box(box.left, box.bottom - grow // 2, box.right, box.top + grow - grow // 2)
+            trial = kdb.Region(candidate)
+            if not trial.interacting(others).is_empty():
+                continue
+            if not trial.separation_check(others, space, False, kdb.Metrics.Square).is_empty():
+                continue
+            if not candidate.inside(canvas.cell.bbox()):
+                continue
+            grown = candidate
+            break
+        if grown is None:
+            raise ValueError(f"{metal} island at {box.center()} is under its minimum area and has no room to grow")
+        added.insert(grown)
+    canvas.cell.shapes(layer_index).insert(added)
+
+
+def finish(canvas):
+    """Minimum-area repair of the routing metals, then one polygon for each piece."""
+    fix_min_area(canvas, "Metal1", "M1_d", "M1_b")
+    for metal in METALS[1:]:
+        if metal in canvas._index:
+            fix_min_area(canvas, metal, "Mn_d", "Mn_b")
+    canvas.merge()
