@@ -23,7 +23,7 @@ def layout(canvas, sizes, pitch):
         Gate("MPS", "VBP", pstarve.width, pstarve.length, snap=True),
         Diffusion("a", contacted=False),
         Gate("MP1", "IN", pmos.width, pmos.length),
-        Diffusion("OUT"),
+        Diffusion("OUT", snap=True),
     ])
     n_strip = Strip("n", [
         Diffusion("VSS"),
@@ -46,12 +46,14 @@ def layout(canvas, sizes, pitch):
     place(p_strip, p_edge, {4: out_x})
     if n_strip.gate("MN1").centre != mp1.centre or n_strip.items[-1].x != p_strip.items[-1].x:
         raise LayoutError("the input gates or the drains of the starved inverter do not line up")
+
+    # the input is contacted right of the output column, so a short gate still fits
     clearance = (rule("Cnt_a") + 2 * rule("M1_c1")) // 2 + rule("M1_b") + rule("M1_a") // 2
-    if out_x - (mp1.centre // grid_x()) * grid_x() < clearance:
-        raise LayoutError("the input gate is too short for its contact beside the output wire", key="pmos.l")
+    in_x = snap_up(out_x + clearance, grid_x())
 
     width, height = pitch
-    content = max(n_strip.right + edge, p_strip.right + p_edge)
+    content = max(n_strip.right + edge, p_strip.right + p_edge,
+                  in_x + (rule("Cnt_a") + 2 * rule("M1_c1")) // 2 + rule("M1_b") // 2)
     if content > width:
         raise LayoutError(f"the pitch width is {(content - width) / 1000:.2f} um short of the devices")
 
@@ -62,32 +64,16 @@ def layout(canvas, sizes, pitch):
     gate_contact(canvas, mps, p_strip, rows.p_contacts)
     canvas.pin("VBP", "Metal1", mps.contact_x, rows.p_contacts)
 
-    # shared input poly, contacted on the middle row at the grid column left of it
+    # shared input poly, bridged under the output wire to its contact on the middle row
     mn1 = n_strip.gate("MN1")
     canvas.box("GatPoly", min(mn1.left, mp1.left), rows.n_centre, max(mn1.right, mp1.right), rows.p_centre)
-    in_x = (mp1.centre // grid_x()) * grid_x()
     link = pad_size()
-    canvas.box("GatPoly", in_x, rows.middle - link // 2, mp1.centre, rows.middle + link - link // 2)
+    canvas.box("GatPoly", mp1.left, rows.middle - link // 2, in_x, rows.middle + link - link // 2)
     poly_contact(canvas, in_x, rows.middle)
     canvas.pin("IN", "Metal1", in_x, rows.middle)
 
-    # output: drains joined by Metal1, pin beside the input on the middle row
+    # output: drains joined by Metal1, with the pin on the wire
     n_out, p_out = n_strip.items[-1], p_strip.items[-1]
     wire(canvas, "Metal1", out_x, n_out.top - 80, out_x, p_out.bottom + 80)
-    out_pin = output_pin_column(out_x, mp1.centre, width)
-    if out_pin != out_x:
-        wire(canvas, "Metal1", out_x, rows.middle, out_pin, rows.middle)
-    canvas.pin("OUT", "Metal1", out_pin, rows.middle)
+    canvas.pin("OUT", "Metal1", out_x, rows.middle)
     return Built(width, height, PORTS)
-
-
-def output_pin_column(out_x, in_x, width):
-    """The grid column nearest the output drains that clears the input landing."""
-    step = grid_x()
-    clearance = (rule("Cnt_a") + 2 * rule("M1_c1")) // 2 + rule("M1_b") + rule("M1_a") // 2
-    candidate = snap_up(out_x, step)
-    while candidate - in_x < clearance:
-        candidate += step
-    if candidate + rule("M1_a") // 2 + margin() > width:
-        raise LayoutError("no grid column for the output pin inside the pitch")
-    return candidate

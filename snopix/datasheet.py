@@ -1,0 +1,167 @@
+"""Datasheets of the primitives, written from a description and the values of a sign-off run."""
+
+import argparse
+import csv
+import json
+import sys
+from pathlib import Path
+
+from . import describe
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+SUMMARY = {
+    "schmitt": (
+        "The cell is an inverting Schmitt trigger whose pull-up and pull-down stacks are fed through "
+        "starving devices (MPS on VBP, MNS on VBN), so that its crowbar current cannot exceed the "
+        "starving current while the input ramps slowly. Feedback devices MN3 and MP3 lift the internal "
+        "nodes of the stacks and set the hysteresis. In the pixel it is X1, driven by the source "
+        "follower on PF, with its output on S."
+    ),
+    "starved_inverter": (
+        "The cell is an inverter whose pull-up runs through a starving device (MPS on VBP). Its rising "
+        "edge is slow and sets the reset time of the pixel, its falling edge is fast. In the pixel it "
+        "is X2, with its input on S and its output on RSTB, the gate of the reset switch M1."
+    ),
+}
+
+PORTS = {
+    "schmitt": [
+        ("IN", "input", "trigger input (PF in the pixel)"),
+        ("OUT", "output", "inverted output (S in the pixel)"),
+        ("VBN", "input", "gate of the NMOS starving device"),
+        ("VBP", "input", "gate of the PMOS starving device"),
+        ("VDD", "supply", "1.2 V"),
+        ("VSS", "supply", "ground and substrate"),
+    ],
+    "starved_inverter": [
+        ("IN", "input", "inverter input (S in the pixel)"),
+        ("OUT", "output", "output with a starved rising edge (RSTB in the pixel)"),
+        ("VBP", "input", "gate of the PMOS starving device"),
+        ("VDD", "supply", "1.2 V"),
+        ("VSS", "supply", "ground and substrate"),
+    ],
+}
+
+DEVICE_NAMES = {
+    "nmos": "input NMOS",
+    "pmos": "input PMOS",
+    "nfeedback": "feedback NMOS (MN3)",
+    "pfeedback": "feedback PMOS (MP3)",
+    "nstarve": "starving NMOS (MNS)",
+    "pstarve": "starving PMOS (MPS)",
+}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    for row in rows:
+        lines.append(" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def read_values(path, rows):
+    """Values of the named rows at each corner; every row must hold every corner."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    if not records or not {"row", "where", "value"} <= set(records[0]):
+        raise DatasheetError(f"{path} has no row, where and value columns")
+    values = {}
+    for record in records:
+        if record["row"] in rows:
+            try:
+                values[(record["row"], record["where"])] = float(record["value"])
+            except ValueError:
+                raise DatasheetError(f"{path}: '{record['value']}' of {record['row']} is not a number") from None
+    for row in rows:
+        for corner in CORNERS:
+            if (row, corner) not in values:
+                raise DatasheetError(f"{path} holds no value of {row} at {corner}")
+    return values
+
+
+def render(description, rows, values, run):
+    kind = description.kind
+    lines = [description.cell, "=" * len(description.cell), "", SUMMARY[kind], ""]
+
+    lines += ["Ports", "-----", "", table(["Port", "Direction", "Meaning"], PORTS[kind]), ""]
+
+    sizes = [(DEVICE_NAMES.get(key, key), f"{device['w']:g}", f"{device['l']:g}", device["fingers"])
+             for key, device in description.devices.items()]
+    lines += ["Devices", "-------", "", "Widths are given for one finger, in um.", "",
+              table(["Device", "W", "L", "Fingers"], sizes), ""]
+    width, height = description.pitch
+    lines += [f"The cell is {width:g} um x {height:g} um ({width * height:.2f} um2). Its 2x2 tile "
+              f"``{description.cell}_2x2`` abuts four cells with the upper row mirrored.", ""]
+
+    measured = []
+    for row in rows:
+        limit = []
+        if row.get("min") is not None:
+            limit.append(f">= {row['min']:g}")
+        if row.get("max") is not None:
+            limit.append(f"<= {row['max']:g}")
+        cells = [f"{values[(row['name'], corner)]:.4g}" for corner in CORNERS]
+        measured.append([row["name"], row.get("unit", "")] + cells + [" and ".join(limit) or "none"])
+    lines += ["Measured", "--------", "",
+              f"Figures on the extracted layout, from ``{run['command']}`` (signoff {run['version']}), "
+              f"verdict {run['verdict']}, at commit {run['commit']} on {run['date']}.", "",
+              table(["Row", "Unit"] + CORNERS + ["Limit"], measured), ""]
+    lines += [".. generated by python -m snopix.datasheet from the description and the run's values; "
+              "edit the generator, not this file", ""]
+    return "\n".join(lines)
+
+
+def rows_of(config, cell):
+    try:
+        import tomllib
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"cannot read {config}: {error}") from None
+    rows = [row for row in data.get("spec", []) if row.get("cell") == cell]
+    if not rows:
+        raise DatasheetError(f"{config} has no [[spec]] row for the cell {cell}")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m snopix.datasheet")
+    parser.add_argument("description", type=Path)
+    parser.add_argument("--config", type=Path, default=Path("signoff/pfm.toml"))
+    parser.add_argument("--run", type=Path, default=Path("build/signoff/pfm"))
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--date", required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        description = describe.load(arguments.description)
+        rows = rows_of(arguments.config, description.cell)
+        values = read_values(arguments.run / "spec" / "values.csv", [row["name"] for row in rows])
+        report = json.loads((arguments.run / "report.json").read_text())
+    except (DatasheetError, describe.DescriptionError, OSError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    run = {
+        "command": f"signoff run {arguments.config}",
+        "version": report.get("version", "?"),
+        "verdict": report.get("verdict", "?"),
+        "commit": arguments.commit,
+        "date": arguments.date,
+    }
+    arguments.out.write_text(render(description, rows, values, run))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
