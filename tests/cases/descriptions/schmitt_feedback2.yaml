@@ -1,0 +1,9 @@
+cell: schmitt_feedback2
+kind: schmitt
+nmos: {w: 0.30, l: 0.50}
+pmos: {w: 0.30, l: 0.50}
+nfeedback: {w: 0.30, l: 0.50, fingers: 2}
+starve: {w: 0.15, l: 1.00}
+pitch: [8.64, 4.20]
+guard_ring: none
+pin_side: left

@@ -1,0 +1,8 @@
+cell: schmitt_width_minimum
+kind: schmitt
+nmos: {w: 0.15, l: 0.50}
+pmos: {w: 0.30, l: 0.50}
+starve: {w: 0.15, l: 1.00}
+pitch: [8.64, 4.20]
+guard_ring: none
+pin_side: left

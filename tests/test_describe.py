@@ -1,0 +1,268 @@
+from pathlib import Path
+
+import pytest
+import yaml
+
+import snopix
+from snopix import describe
+from snopix.build import build_file
+from snopix.describe import DescriptionError
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+CASES = Path(__file__).resolve().parent / "cases" / "descriptions"
+
+
+def case(name):
+    return CASES / f"{name}.yaml"
+
+
+def assert_refused(error, source, key, reason):
+    message = str(error.value)
+    assert message.startswith(f"{source}: {key}: "), message
+    assert reason in message, message
+    assert error.value.key == key
+
+
+# refused when the file is read
+REFUSED_ON_LOAD = [
+    ("nmos_width_below", "nmos.w", "0.145 um is below the kit minimum of 0.15 um"),
+    ("nmos_length_below", "nmos.l", "0.125 um is below the kit minimum of 0.13 um"),
+    ("pmos_width_below", "pmos.w", "0.145 um is below the kit minimum of 0.15 um"),
+    ("pmos_length_below", "pmos.l", "0.125 um is below the kit minimum of 0.13 um"),
+    ("width_off_grid", "nmos.w", "0.302 um is not on the 5 nm grid"),
+    ("length_off_grid", "nmos.l", "0.502 um is not on the 5 nm grid"),
+    ("pitch_width_plus_1nm", "pitch", "width 8.641 um is not a multiple of the 0.48 um routing grid"),
+    ("pitch_width_minus_1nm", "pitch", "width 8.639 um is not a multiple of the 0.48 um routing grid"),
+    ("pitch_width_plus_5nm", "pitch", "width 8.645 um is not a multiple of the 0.48 um routing grid"),
+    ("pitch_height_plus_1nm", "pitch", "height 4.201 um is not a multiple of the 0.42 um routing grid"),
+    ("pitch_height_minus_1nm", "pitch", "height 4.199 um is not a multiple of the 0.42 um routing grid"),
+    ("pitch_height_plus_5nm", "pitch", "height 4.205 um is not a multiple of the 0.42 um routing grid"),
+    ("unknown_key", "colour", "is not a key of a 'schmitt' description"),
+    ("unknown_device_key", "nmos.m", "is not a device key"),
+    ("missing_width", "nmos.w", "is missing"),
+    ("missing_length", "nmos.l", "is missing"),
+    ("fingers_zero", "nmos.fingers", "must be a whole number of at least 1, not 0"),
+    ("fingers_fraction", "nmos.fingers", "must be a whole number of at least 1, not 1.5"),
+    ("fingers_true", "nmos.fingers", "must be a whole number of at least 1, not True"),
+    ("unknown_kind", "kind", "'comparator' is not a known kind"),
+    ("unknown_guard_ring", "guard_ring", "'triple' is not one of none, ptap, ntap, double"),
+    ("unknown_pin_side", "pin_side", "'centre' is not one of left, right, top, bottom"),
+]
+
+# accepted by the checker, refused when drawn
+REFUSED_ON_BUILD = [
+    ("guard_ring_ptap", "guard_ring", "'ptap' rings are not drawn"),
+    ("guard_ring_ntap", "guard_ring", "'ntap' rings are not drawn"),
+    ("guard_ring_double", "guard_ring", "'double' rings are not drawn"),
+    ("stacked_fingers", "nmos.fingers", "nmos sits in a series stack and is drawn with one finger only"),
+    ("cell_name_mismatch", "cell", "'schmitt' differs from the file's name 'cell_name_mismatch'"),
+]
+
+ACCEPTED = [
+    "nmos_width_minimum",
+    "nmos_length_minimum",
+    "pmos_width_minimum",
+    "pmos_length_minimum",
+    "schmitt_width_minimum",
+    "schmitt_length_minimum",
+    "guard_ring_none",
+    "guard_ring_ptap",
+    "guard_ring_ntap",
+    "guard_ring_double",
+    "pin_side_left",
+    "pin_side_right",
+    "pin_side_top",
+    "pin_side_bottom",
+    "schmitt_feedback2",
+    "stacked_fingers",
+    "unequal_lengths",
+    "cell_name_mismatch",
+    "odd_width",
+    "odd_length",
+]
+
+SCHMITT_MINIMUM = pytest.mark.xfail(
+    strict=True,
+    raises=ValueError,
+    reason="a schmitt with a 0.15 um wide or 0.13 um long input device crashes in the Metal1 "
+    "minimum-area repair with a bare ValueError instead of building or refusing the description",
+)
+
+BUILT = [
+    "nmos_width_minimum",
+    "nmos_length_minimum",
+    "pmos_width_minimum",
+    "pmos_length_minimum",
+    pytest.param("schmitt_width_minimum", marks=SCHMITT_MINIMUM),
+    pytest.param("schmitt_length_minimum", marks=SCHMITT_MINIMUM),
+    "guard_ring_none",
+    "pin_side_left",
+    "pin_side_right",
+    "pin_side_top",
+    "pin_side_bottom",
+    "schmitt_feedback2",
+]
+
+
+def written(folder):
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
+
+
+def empty(folder):
+    return not folder.exists() or list(folder.iterdir()) == []
+
+
+@pytest.mark.parametrize("name, key, reason", REFUSED_ON_LOAD)
+def test_refused_on_load(name, key, reason):
+    path = case(name)
+    with pytest.raises(DescriptionError) as error:
+        describe.load(path)
+    assert_refused(error, path, key, reason)
+
+
+@pytest.mark.parametrize("name", ACCEPTED)
+def test_accepted_on_load(name):
+    description = describe.load(case(name))
+    assert description.source == str(case(name))
+
+
+@pytest.mark.parametrize("name, key, reason", REFUSED_ON_BUILD)
+def test_refused_on_build(name, key, reason, tmp_path):
+    path = case(name)
+    with pytest.raises(DescriptionError) as error:
+        build_file(path, tmp_path)
+    assert_refused(error, path, key, reason)
+    assert empty(tmp_path)
+
+
+@pytest.mark.parametrize("name", [name for name, _, _ in REFUSED_ON_LOAD])
+def test_nothing_written_when_refused_on_load(name, tmp_path):
+    with pytest.raises(DescriptionError):
+        build_file(case(name), tmp_path)
+    assert empty(tmp_path)
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_accepted_writes_cell_and_tile(name, tmp_path):
+    build_file(case(name), tmp_path)
+    assert written(tmp_path) == [
+        f"gds/{name}.gds",
+        f"gds/{name}_2x2.gds",
+        f"spice/{name}.spice",
+        f"spice/{name}_2x2.spice",
+    ]
+
+
+@pytest.mark.parametrize("path", sorted(CELLS.glob("*.yaml")), ids=lambda path: path.stem)
+def test_library_cells_build(path, tmp_path):
+    build_file(path, tmp_path)
+    assert len(written(tmp_path)) == 4
+
+
+# no pitch can line up input gates of unequal length
+@pytest.mark.xfail(strict=True, reason="a starved inverter whose NMOS and PMOS lengths differ is refused "
+                   "naming pitch, although the gates cannot line up at any pitch")
+def test_refusal_names_the_length_at_fault(tmp_path):
+    with pytest.raises(DescriptionError) as error:
+        build_file(case("unequal_lengths"), tmp_path)
+    assert error.value.key in ("nmos.l", "pmos.l"), str(error.value)
+
+
+def smallest(path, axis, folder):
+    """Step one side of a library cell's pitch down until the build is refused; return the
+    smallest pitch that was built and the refusal one grid step below it."""
+    data = yaml.safe_load(path.read_text())
+    step = (0.48, 0.42)[axis]
+    pitch = list(data["pitch"])
+    built = None
+    for attempt in range(40):
+        source = folder / str(attempt) / path.name
+        source.parent.mkdir()
+        source.write_text(yaml.safe_dump(dict(data, pitch=pitch)))
+        try:
+            build_file(source, folder / str(attempt) / "out")
+        except DescriptionError as error:
+            return built, source, error
+        built = list(pitch)
+        pitch[axis] = round(pitch[axis] - step, 3)
+    raise AssertionError(f"{path} still builds at a pitch of {pitch}")
+
+
+@pytest.mark.parametrize("path", sorted(CELLS.glob("*.yaml")), ids=lambda path: path.stem)
+@pytest.mark.parametrize("axis", [0, 1], ids=["width", "height"])
+def test_one_step_under_smallest_pitch(path, axis, tmp_path):
+    built, source, error = smallest(path, axis, tmp_path)
+    assert built is not None, f"{path} is refused at its own pitch: {error}"
+    message = str(error)
+    side = ("width", "height")[axis]
+    assert message.startswith(f"{source}: pitch: "), message
+    assert f"the pitch {side} is" in message and "short of the devices" in message, message
+    assert empty(source.parent / "out")
+
+
+# the description file itself
+def test_garbled_yaml(tmp_path):
+    path = tmp_path / "garbled.yaml"
+    path.write_text("cell: garbled\nkind: schmitt\nnmos: {w: 0.30, l: 0.50\npitch: [6.72, 3.78]\n")
+    with pytest.raises(DescriptionError) as error:
+        describe.load(path)
+    assert_refused(error, path, "(file)", "is not valid YAML at line")
+
+
+def test_yaml_list(tmp_path):
+    path = tmp_path / "listed.yaml"
+    path.write_text("- cell: listed\n- kind: schmitt\n")
+    with pytest.raises(DescriptionError) as error:
+        describe.load(path)
+    assert_refused(error, path, "(file)", "does not hold a mapping of keys")
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.yaml"
+    out = tmp_path / "out"
+    with pytest.raises(DescriptionError) as error:
+        build_file(path, out)
+    assert_refused(error, path, "(file)", "cannot be read")
+    assert empty(out)
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "empty.yaml"
+    path.write_text("")
+    out = tmp_path / "out"
+    with pytest.raises(DescriptionError) as error:
+        build_file(path, out)
+    assert_refused(error, path, "(file)", "does not hold a mapping of keys")
+    assert empty(out)
+
+
+# the same checks through snopix.build()
+SCHMITT = {
+    "nmos": {"w": 0.30, "l": 0.50},
+    "pmos": {"w": 0.30, "l": 0.50},
+    "starve": {"w": 0.15, "l": 1.00},
+    "pitch": [8.64, 4.20],
+}
+
+
+def test_call_accepted(tmp_path):
+    result = snopix.build("schmitt", out=tmp_path, **SCHMITT)
+    assert result.cells == ["schmitt", "schmitt_2x2"]
+    assert len(written(tmp_path)) == 4
+
+
+@pytest.mark.parametrize("key, value, refused_key, reason", [
+    ("nmos", {"w": 0.145, "l": 0.50}, "nmos.w", "below the kit minimum"),
+    ("starve", {"w": 0.15, "l": 0.125}, "starve.l", "below the kit minimum"),
+    ("pitch", [6.72, 3.781], "pitch", "not a multiple of the 0.42 um routing grid"),
+    ("pitch", [2.88, 3.78], "pitch", "short of the devices"),
+    ("guard_ring", "ptap", "guard_ring", "not drawn"),
+    ("colour", "red", "colour", "is not a key"),
+])
+def test_call_refused(key, value, refused_key, reason, tmp_path):
+    arguments = dict(SCHMITT, **{key: value})
+    with pytest.raises(DescriptionError) as error:
+        snopix.build("schmitt", out=tmp_path, **arguments)
+    assert_refused(error, "<call>", refused_key, reason)
+    assert empty(tmp_path)
