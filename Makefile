@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 DESCRIPTIONS := $(wildcard cells/*.yaml)
 export PDK ?= ihp-sg13g2
 
-.PHONY: all cells test pytest signoff bench views clean
+.PHONY: all cells test pytest signoff sweep bench views clean
 
 all: cells
 
@@ -17,13 +17,19 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(BIN)/snopix build --out build $(DESCRIPTIONS)
 
-test: pytest signoff
+test: pytest signoff sweep
 
 pytest: cells
 	$(BIN)/pytest -q
 
 signoff: cells
 	signoff run signoff/pfm.toml
+
+# the generators over the size cases of the tests, judged by DRC and LVS
+sweep: $(VENV)/installed
+	rm -rf build/sweep
+	$(BIN)/python -m snopix.sweep --out build/sweep $(DESCRIPTIONS) tests/cases/descriptions/*.yaml tests/cases/sweep/*.yaml
+	signoff run build/sweep/sweep.toml --only drc,lvs
 
 bench: $(VENV)/installed
 	$(BIN)/python -m snopix.benchmark $(DESCRIPTIONS)

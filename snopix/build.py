@@ -8,8 +8,8 @@ import klayout.db as kdb
 from . import describe, tech
 from .describe import DescriptionError
 from .primitives import schmitt, starved_inverter
-from .primitives.common import LayoutError
-from .route import Canvas, finish
+
+from .route import Canvas, LayoutError, finish
 from .views import spice
 
 GENERATORS = {

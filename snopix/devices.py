@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass, field
 
-from .route import Canvas, contact, grid_x, rule, snap_up
+from . import tech
+from .route import Canvas, contact, grid_x, half, nm, rule, snap_up, upper
 
 
 @dataclass
@@ -12,6 +13,7 @@ class Gate:
     width: int
     length: int
     snap: bool = False
+    padded: bool = False
     left: int = 0
     contact_x: int = 0
 
@@ -21,7 +23,7 @@ class Gate:
 
     @property
     def centre(self):
-        return self.left + self.length // 2
+        return self.left + half(self.length)
 
 
 @dataclass
@@ -70,12 +72,12 @@ class Strip:
 
     @property
     def channel_bottom(self):
-        return self.centre_y - max(gate.width for gate in self.gates) // 2
+        return self.centre_y - half(max(gate.width for gate in self.gates))
 
     @property
     def channel_top(self):
         widest = max(gate.width for gate in self.gates)
-        return self.centre_y - widest // 2 + widest
+        return self.centre_y - half(widest) + widest
 
 
 def pad_size():
@@ -91,19 +93,25 @@ def pad_height(strip, index):
 
 def contact_to_gate(gate_width, pad):
     """Distance from a diffusion contact's centre to the edge of a neighbouring gate."""
-    half = rule("Cnt_a") // 2
+    half_size = half(rule("Cnt_a"))
     if gate_width >= pad:
-        return half + rule("Cnt_f")
+        return half_size + rule("Cnt_f")
     # dogbone: the pad is taller than the channel, so the gate keeps Gat.d to the pad
-    return half + rule("Cnt_c") + rule("Gat_d")
+    return half_size + rule("Cnt_c") + rule("Gat_d")
 
 
 def stack_gap(left, right):
     """Poly spacing of two gates in series with no contact between them. Where their widths
-    differ, the wider Activ keeps Gat.d from the narrow gate and still extends Act.c."""
-    if left.width == right.width:
-        return rule("Gat_b")
-    return max(rule("Gat_b"), rule("Gat_d") + rule("Act_c"))
+    differ, the wider Activ keeps Gat.d from the narrow gate and still extends Act.c. A padded
+    gate, whose poly contact sits on a row that its neighbour's poly crosses, keeps room for
+    a contact pad wider than itself."""
+    gap = rule("Gat_b")
+    if left.width != right.width:
+        gap = max(gap, rule("Gat_d") + rule("Act_c"))
+    for gate in (left, right):
+        if gate.padded and gate.length < pad_size():
+            gap = max(gap, rule("Gat_b") + upper(pad_size() - gate.length))
+    return gap
 
 
 def check_strip(strip):
@@ -124,7 +132,7 @@ def place(strip, left_edge, after=None):
     check_strip(strip)
     after = after or {}
     items = strip.items
-    half_contact = rule("Cnt_a") // 2
+    half_contact = half(rule("Cnt_a"))
     for index, item in enumerate(items):
         if isinstance(item, Diffusion):
             if index == 0:
@@ -132,7 +140,7 @@ def place(strip, left_edge, after=None):
             elif item.contacted:
                 x = items[index - 1].right + contact_to_gate(items[index - 1].width, pad_height(strip, index))
             else:
-                x = items[index - 1].right + stack_gap(items[index - 1], items[index + 1]) // 2
+                x = items[index - 1].right + half(stack_gap(items[index - 1], items[index + 1]))
             x = max(x, after.get(index, x))
             if item.snap:
                 x = snap_up(x, grid_x())
@@ -143,13 +151,13 @@ def place(strip, left_edge, after=None):
                 start = before.x + contact_to_gate(item.width, pad_height(strip, index - 1))
             else:
                 start = items[index - 2].right + stack_gap(items[index - 2], item)
-            centre = max(start + item.length // 2, after.get(index, 0))
+            centre = max(start + half(item.length), after.get(index, 0))
             # a snapped gate has a grid column where its poly contact fits within the gate
-            slack = max(0, (item.length - pad_size()) // 2)
+            slack = max(0, half(item.length - pad_size()))
             column = snap_up(centre - slack, grid_x())
             if item.snap and column > centre + slack:
                 centre = column - slack
-            item.left = centre - item.length // 2
+            item.left = centre - half(item.length)
             item.contact_x = column if item.snap else item.centre
     strip.left = items[0].x - half_contact - rule("Cnt_c")
     strip.right = items[-1].x + half_contact + rule("Cnt_c")
@@ -159,14 +167,14 @@ def place(strip, left_edge, after=None):
 def draw_strip(canvas: Canvas, strip: Strip, centre_y):
     """Draw Activ, gates, contacts and the Metal1 over each contact column."""
     strip.centre_y = centre_y
-    half_contact = rule("Cnt_a") // 2
+    half_contact = half(rule("Cnt_a"))
     enclosure = rule("Cnt_c")
     pitch = 2 * half_contact + rule("Cnt_b")
     items = strip.items
 
     for index, item in enumerate(items):
         if isinstance(item, Gate):
-            low = centre_y - item.width // 2
+            low = centre_y - half(item.width)
             canvas.box("Activ", item.left, low, item.right, low + item.width)
             for neighbour in (items[index - 1], items[index + 1]):
                 if neighbour.contacted:
@@ -176,39 +184,39 @@ def draw_strip(canvas: Canvas, strip: Strip, centre_y):
         if not item.contacted:
             left, right = items[index - 1], items[index + 1]
             narrow, wide = sorted((left, right), key=lambda gate: gate.width)
-            low = centre_y - narrow.width // 2
+            low = centre_y - half(narrow.width)
             canvas.box("Activ", left.right, low, right.left, low + narrow.width)
             if wide.width > narrow.width:
                 # step up to the wider gate, keeping Gat.d from the narrow gate's end cap
                 step = narrow.right + rule("Gat_d") if wide is right else narrow.left - rule("Gat_d")
-                low = centre_y - wide.width // 2
+                low = centre_y - half(wide.width)
                 canvas.box("Activ", step, low, wide.left if wide is right else wide.right, low + wide.width)
             continue
         height = pad_height(strip, index)
-        item.bottom = centre_y - height // 2
+        item.bottom = centre_y - half(height)
         item.top = item.bottom + height
         canvas.box("Activ", item.x - half_contact - enclosure, item.bottom,
                    item.x + half_contact + enclosure, item.top)
         count = max(1, (height - 2 * enclosure - 2 * half_contact) // pitch + 1)
         span = (count - 1) * pitch
         for k in range(count):
-            contact(canvas, item.x, centre_y - span // 2 + k * pitch)
+            contact(canvas, item.x, centre_y - half(span) + k * pitch)
         canvas.box("Metal1", item.x - half_contact, item.bottom, item.x + half_contact, item.top)
 
     cap = rule("Gat_c")
     for gate in strip.gates:
-        low = centre_y - gate.width // 2
+        low = centre_y - half(gate.width)
         canvas.box("GatPoly", gate.left, low - cap, gate.right, low + gate.width + cap)
 
-    strip.shapes["bottom"] = centre_y - strip.height // 2
+    strip.shapes["bottom"] = centre_y - half(strip.height)
     strip.shapes["top"] = strip.shapes["bottom"] + strip.height
     return strip
 
 
 def gate_to_row(canvas, gate: Gate, strip: Strip, y):
     """Run a gate's poly from its strip to the row y, where a poly contact or bridge sits."""
-    low = strip.centre_y - gate.width // 2 - rule("Gat_c")
-    high = strip.centre_y + gate.width - gate.width // 2 + rule("Gat_c")
+    low = strip.centre_y - half(gate.width) - rule("Gat_c")
+    high = strip.centre_y + gate.width - half(gate.width) + rule("Gat_c")
     if y > high:
         canvas.box("GatPoly", gate.left, high - 1, gate.right, y)
     elif y < low:
@@ -216,21 +224,22 @@ def gate_to_row(canvas, gate: Gate, strip: Strip, y):
 
 
 def tap_row(canvas, kind, left, right, bottom):
-    """A substrate ('ptap') or well ('ntap') tie along x: Activ 0.30 um high with contacts,
-    and Metal1 over the contacts. Returns the Activ box."""
+    """A substrate ('ptap') or well ('ntap') tie along x: Activ 0.30 um high with a row of
+    contacts, and pSD for a substrate tie. The caller covers the contacts with Metal1.
+    Returns the Activ box."""
     pad = pad_size()
-    half = rule("Cnt_a") // 2
-    pitch = 2 * half + rule("Cnt_b")
+    half_size = half(rule("Cnt_a"))
+    pitch = 2 * half_size + rule("Cnt_b")
     top = bottom + pad
     canvas.box("Activ", left, bottom, right, top)
-    first = left + rule("Cnt_c") + half
-    count = (right - left - 2 * rule("Cnt_c") - 2 * half) // pitch + 1
+    first = left + rule("Cnt_c") + half_size
+    count = (right - left - 2 * rule("Cnt_c") - 2 * half_size) // pitch + 1
     span = (count - 1) * pitch
-    start = (left + right) // 2 - span // 2
+    start = half(left + right) - half(span)
     if start < first:
         start = first
     for k in range(count):
-        contact(canvas, start + k * pitch, bottom + pad // 2)
+        contact(canvas, start + k * pitch, bottom + half(pad))
     if kind == "ptap":
         margin = rule("pSD_c1")
         canvas.box("pSD", left - margin, bottom - margin, right + margin, top + margin)
@@ -240,23 +249,27 @@ def tap_row(canvas, kind, left, right, bottom):
 def dantenna(canvas, x, y, width, length):
     """The kit's ndiff-to-substrate diode, drawn at (x, y) lower left: Activ with a contact
     array, its Metal1 kept M1.c1 around the contacts, and the diode recognition layer."""
+    for value, limit in ((width, "dantenna_minW"), (length, "dantenna_minL")):
+        minimum = nm(tech.size(limit))
+        if value < minimum:
+            raise ValueError(f"a photodiode side of {value / 1000:g} um is below the kit minimum of {minimum / 1000:g} um")
     canvas.box("Activ", x, y, x + width, y + length)
-    half = rule("Cnt_a") // 2
-    pitch = 2 * half + rule("Cnt_b")
+    half_size = half(rule("Cnt_a"))
+    pitch = 2 * half_size + rule("Cnt_b")
     inset = rule("Cnt_c") + rule("M1_c1")
-    columns = (width - 2 * inset - 2 * half) // pitch + 1
-    rows = (length - 2 * inset - 2 * half) // pitch + 1
+    columns = (width - 2 * inset - 2 * half_size) // pitch + 1
+    rows = (length - 2 * inset - 2 * half_size) // pitch + 1
     if columns < 1 or rows < 1:
         raise ValueError("the photodiode is too small for one contact")
     span_x = (columns - 1) * pitch
     span_y = (rows - 1) * pitch
-    x0 = x + width // 2 - span_x // 2
-    y0 = y + length // 2 - span_y // 2
+    x0 = x + half(width) - half(span_x)
+    y0 = y + half(length) - half(span_y)
     for i in range(columns):
         for j in range(rows):
             contact(canvas, x0 + i * pitch, y0 + j * pitch)
     metal = rule("M1_c1")
-    canvas.box("Metal1", x0 - half - metal, y0 - half - metal, x0 + span_x + half + metal, y0 + span_y + half + metal)
-    dov = 20
+    canvas.box("Metal1", x0 - half_size - metal, y0 - half_size - metal, x0 + span_x + half_size + metal, y0 + span_y + half_size + metal)
+    dov = nm(tech.size("dantenna_dov"))
     canvas.box("Recog.diode", x - dov, y - dov, x + width + dov, y + length + dov)
     return (x, y, x + width, y + length)

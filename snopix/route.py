@@ -8,6 +8,14 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
 
+class LayoutError(ValueError):
+    """A description that cannot be drawn; key names the description key at fault."""
+
+    def __init__(self, message, key="pitch"):
+        super().__init__(message)
+        self.key = key
+
+
 def nm(value_um):
     return int(round(value_um * 1000))
 
@@ -22,6 +30,16 @@ def grid_x():
 
 def grid_y():
     return nm(tech.GRID_Y)
+
+
+def half(value):
+    """Half of a length, rounded down onto the 5 nm manufacturing grid."""
+    return (value // 10) * 5
+
+
+def upper(value):
+    """The part of a length above its centre, so that half() and upper() add up to it."""
+    return value - half(value)
 
 
 def snap_up(value, step):
@@ -52,7 +70,7 @@ class Canvas:
         return (x1, y1, x2, y2)
 
     def centred(self, name, x, y, width, height):
-        return self.box(name, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
+        return self.box(name, x - half(width), y - half(height), x + width - half(width), y + height - half(height))
 
     def polygon(self, name, points):
         self.cell.shapes(self.index(name)).insert(kdb.Polygon([kdb.Point(x, y) for x, y in points]))
@@ -91,11 +109,11 @@ def min_width(metal):
 def wire(canvas, metal, x1, y1, x2, y2, width=None):
     """A straight wire of the given width between two points on one axis."""
     width = width or min_width(metal)
-    half = width // 2
+    half_size = half(width)
     if y1 == y2:
-        return canvas.box(metal, min(x1, x2) - half, y1 - half, max(x1, x2) + width - half, y1 + width - half)
+        return canvas.box(metal, min(x1, x2) - half_size, y1 - half_size, max(x1, x2) + width - half_size, y1 + width - half_size)
     if x1 == x2:
-        return canvas.box(metal, x1 - half, min(y1, y2) - half, x1 + width - half, max(y1, y2) + width - half)
+        return canvas.box(metal, x1 - half_size, min(y1, y2) - half_size, x1 + width - half_size, max(y1, y2) + width - half_size)
     raise ValueError("wires run along x or y only")
 
 
@@ -160,29 +178,38 @@ def fix_min_area(canvas, metal, area_rule, space_rule):
         others = merged - kdb.Region(polygon)
         box = polygon.bbox()
         grown = None
-        for horizontal in (True, False):
-            extent = box.height() if horizontal else box.width()
-            need = -(-int(minimum) // extent) + 10
-            need = snap_up(need, 10)
-            if horizontal:
-                grow = max(0, need - box.width())
-                candidate = kdb.Box(box.left - grow // 2, box.bottom, box.right + grow - grow // 2, box.top)
-            else:
-                grow = max(0, need - box.height())
-                candidate = kdb.Box(box.left, box.bottom - grow // 2, box.right, box.top + grow - grow // 2)
+        for candidate in growth_candidates(box, minimum):
             trial = kdb.Region(candidate)
+            if not candidate.inside(canvas.cell.bbox()):
+                continue
             if not trial.interacting(others).is_empty():
                 continue
             if not trial.separation_check(others, space, False, kdb.Metrics.Square).is_empty():
                 continue
-            if not candidate.inside(canvas.cell.bbox()):
-                continue
             grown = candidate
             break
         if grown is None:
-            raise ValueError(f"{metal} island at {box.center()} is under its minimum area and has no room to grow")
+            raise LayoutError(f"a {metal} island at ({box.center().x / 1000:g}, {box.center().y / 1000:g}) um "
+                              "is under the minimum area and has no room to grow")
         added.insert(grown)
     canvas.cell.shapes(layer_index).insert(added)
+
+
+def growth_candidates(box, minimum):
+    """Boxes that hold an island and reach the minimum area: grown evenly, then to one side,
+    first along x and then along y."""
+    for horizontal in (True, False):
+        extent = box.height() if horizontal else box.width()
+        need = snap_up(-(-int(minimum) // extent) + 10, 10)
+        grow = max(0, need - (box.width() if horizontal else box.height()))
+        if horizontal:
+            yield kdb.Box(box.left - half(grow), box.bottom, box.right + grow - half(grow), box.top)
+            yield kdb.Box(box.left - grow, box.bottom, box.right, box.top)
+            yield kdb.Box(box.left, box.bottom, box.right + grow, box.top)
+        else:
+            yield kdb.Box(box.left, box.bottom - half(grow), box.right, box.top + grow - half(grow))
+            yield kdb.Box(box.left, box.bottom - grow, box.right, box.top)
+            yield kdb.Box(box.left, box.bottom, box.right, box.top + grow)
 
 
 def finish(canvas):

@@ -33,10 +33,13 @@ def klayout_tech(kit=KIT):
     return kit_root(kit) / "libs.tech" / "klayout"
 
 
-@lru_cache(maxsize=None)
 def layers(kit=KIT):
     """Map 'Name.purpose' to (layer, datatype) from the kit's KLayout layer properties."""
-    path = klayout_tech(kit) / "tech" / "sg13g2.lyp"
+    return _layers(klayout_tech(kit) / "tech" / "sg13g2.lyp")
+
+
+@lru_cache(maxsize=None)
+def _layers(path):
     try:
         text = path.read_text()
     except OSError as error:
@@ -61,9 +64,12 @@ def layer(name, kit=KIT):
         raise TechError(f"the kit has no layer '{key}'") from None
 
 
-@lru_cache(maxsize=None)
 def rules(kit=KIT):
-    path = klayout_tech(kit) / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    return _rules(klayout_tech(kit) / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json")
+
+
+@lru_cache(maxsize=None)
+def _rules(path):
     try:
         data = json.loads(path.read_text())
     except (OSError, ValueError) as error:
@@ -95,6 +101,14 @@ def _size(text):
     if not match:
         raise TechError(f"cannot read the size '{text}'")
     return float(match.group(1))
+
+
+def size(name, kit=KIT):
+    """A size of the kit's device parameters, such as size('dantenna_minW'), in um."""
+    try:
+        return _size(rules(kit)[name])
+    except KeyError:
+        raise TechError(f"the kit has no size '{name}'") from None
 
 
 def minimum_width(device):

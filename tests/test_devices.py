@@ -262,8 +262,6 @@ def test_built_on_manufacturing_grid(name, built):
 
 
 # sizes on the 5 nm grid that are odd multiples of it
-@pytest.mark.xfail(strict=True, reason="a width or length that is an odd multiple of 5 nm (0.305, 0.135 um) "
-                   "is halved onto a 1 nm grid, so contacts, Activ and Metal1 edges leave the 5 nm grid")
 @pytest.mark.parametrize("name", ["odd_width", "odd_length"])
 def test_odd_sizes_on_manufacturing_grid(name, tmp_path):
     build_file(DESCRIPTIONS / f"{name}.yaml", tmp_path)
@@ -319,8 +317,6 @@ def test_dantenna_kit_minimum():
     assert kit_size("dantenna_minW") == kit_size("dantenna_minL") == 480
 
 
-@pytest.mark.xfail(strict=True, reason="dantenna draws a diode under the kit's minimum of 0.48 um "
-                   "(dantenna_minW, dantenna_minL) instead of refusing it")
 @pytest.mark.parametrize("width, length", [(475, 480), (480, 475)])
 def test_dantenna_below_kit_minimum(width, length):
     layout = kdb.Layout()

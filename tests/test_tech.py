@@ -8,12 +8,12 @@ from snopix.tech import TechError
 
 @pytest.fixture
 def fresh():
-    """Empty the kit caches before and after, so that a changed PDK_ROOT is read."""
-    tech.layers.cache_clear()
-    tech.rules.cache_clear()
+    """Empty the kit caches before and after, so that no test sees another's files."""
+    tech._layers.cache_clear()
+    tech._rules.cache_clear()
     yield
-    tech.layers.cache_clear()
-    tech.rules.cache_clear()
+    tech._layers.cache_clear()
+    tech._rules.cache_clear()
 
 
 def fake_kit(root, layers=None, rules=None):
@@ -68,8 +68,6 @@ def test_pdk_root_unset(fresh, monkeypatch):
         tech.layers()
 
 
-@pytest.mark.xfail(strict=True, reason="layers() and rules() are cached by kit name alone, so a PDK_ROOT "
-                   "changed after the first read is never looked at")
 def test_pdk_root_changed_after_read(fresh, tmp_path, monkeypatch):
     assert "Activ.drawing" in tech.layers()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

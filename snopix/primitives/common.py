@@ -3,15 +3,7 @@
 from dataclasses import dataclass, field
 
 from ..devices import Diffusion, Gate, place
-from ..route import nm
-
-
-class LayoutError(ValueError):
-    """A description that cannot be drawn; key names the description key at fault."""
-
-    def __init__(self, message, key="pitch"):
-        super().__init__(message)
-        self.key = key
+from ..route import LayoutError, nm
 
 
 @dataclass

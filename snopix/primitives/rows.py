@@ -3,11 +3,12 @@ an NMOS row, three routing rows, a PMOS row in the n-well, and the VDD rail with
 
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 from ..devices import draw_strip, gate_to_row, pad_size, tap_row
-from ..route import grid_x, grid_y, poly_contact, rule, snap_up, wire
+from ..route import LayoutError, grid_x, grid_y, half, poly_contact, rule, snap_up, upper, wire
 
 
-from .common import LayoutError
 
 
 @dataclass
@@ -26,7 +27,7 @@ class Rows:
 
 def margin():
     """Distance that Activ keeps from the cell edge, so that abutted cells keep Act.b."""
-    return snap_up(rule("Act_b") // 2, 5)
+    return snap_up(half(rule("Act_b")), 5)
 
 
 def well_margin():
@@ -37,42 +38,46 @@ def well_margin():
 def plan_rows(width, height, n_strips, p_strips):
     """Work out the rows of a cell of the given size (nm) for its NMOS and PMOS strips."""
     pad = pad_size()
-    half_contact = rule("Cnt_a") // 2
+    half_contact = half(rule("Cnt_a"))
     edge = margin()
 
     # substrate tie and VSS rail
     tap_bottom = edge
     tap_top = tap_bottom + pad
     tap_psd_top = tap_top + rule("pSD_c1")
-    vss_top = max(tap_bottom + pad // 2 + half_contact + rule("M1_c1"), grid_y() + rule("M1_a") // 2)
+    vss_top = max(tap_bottom + half(pad) + half_contact + rule("M1_c1"), grid_y() + half(rule("M1_a")))
 
     # NMOS row, clear of the tie's Activ and pSD
     n_width = max(gate.width for strip in n_strips for gate in strip.gates)
     n_height = max(strip.height for strip in n_strips)
+    # a via landing on a contact column may reach below the pad by this much
+    overhang = half(rule("V1_a") + 2 * rule("V1_c")) - half(rule("Mn_a"))
     n_centre = max(
-        tap_psd_top + rule("pSD_j") + n_width // 2,
-        max(tap_top + rule("Act_b"), tap_psd_top + rule("pSD_d")) + n_height // 2,
+        tap_psd_top + rule("pSD_j") + half(n_width),
+        max(tap_top + rule("Act_b"), tap_psd_top + rule("pSD_d")) + half(n_height),
+        vss_top + rule("M1_b") + overhang + half(n_height),
     )
-    n_top = n_centre - n_height // 2 + n_height
+    n_top = n_centre - half(n_height) + n_height
     n_contacts = snap_up(n_top + rule("Cnt_e") + half_contact, grid_y())
 
     # well tie and VDD rail, the tie kept NW.e inside the top edge
     well_tie_top = height - rule("NW_e")
     well_tie_bottom = well_tie_top - pad
-    vdd_bottom = min(well_tie_bottom + pad // 2 - half_contact - rule("M1_c1"), height - grid_y() - rule("M1_a") // 2)
+    vdd_bottom = min(well_tie_bottom + half(pad) - half_contact - rule("M1_c1"), height - grid_y() - half(rule("M1_a")))
 
     # PMOS row: pads keep Act.b to the tie, the gate's pSD keeps pSD.d1 to it
     p_width = max(gate.width for strip in p_strips for gate in strip.gates)
     p_height = max(strip.height for strip in p_strips)
     top_limit = min(
-        well_tie_bottom - rule("Act_b") - p_height // 2,
-        well_tie_bottom - rule("pSD_d1") - rule("pSD_i") - p_width // 2,
-        well_tie_bottom - rule("pSD_d1") - rule("pSD_c") - p_height // 2,
+        vdd_bottom - rule("M1_b") - overhang - upper(p_height),
+        well_tie_bottom - rule("Act_b") - upper(p_height),
+        well_tie_bottom - rule("pSD_d1") - rule("pSD_i") - upper(p_width),
+        well_tie_bottom - rule("pSD_d1") - rule("pSD_c") - upper(p_height),
     )
     # the PMOS poly contacts sit on a grid row below the strip
-    p_contacts = ((top_limit - p_height // 2 - rule("Cnt_e") - half_contact) // grid_y()) * grid_y()
-    p_centre = p_contacts + rule("Cnt_e") + half_contact + p_height // 2
-    p_bottom = p_centre - p_height // 2
+    p_contacts = ((top_limit - half(p_height) - rule("Cnt_e") - half_contact) // grid_y()) * grid_y()
+    p_centre = p_contacts + rule("Cnt_e") + half_contact + half(p_height)
+    p_bottom = p_centre - half(p_height)
 
     middle = n_contacts + grid_y()
     if p_contacts - n_contacts < 2 * grid_y():
@@ -108,36 +113,69 @@ def draw_frame(canvas, rows: Rows, n_strips, p_strips):
     # pSD over the PMOS row, across the cell so that abutted cells merge it
     p_width = max(gate.width for strip in p_strips for gate in strip.gates)
     p_height = max(strip.height for strip in p_strips)
-    low = min(rows.p_centre - p_width // 2 - rule("pSD_i"), rows.p_centre - p_height // 2 - rule("pSD_c"))
-    high = max(rows.p_centre + p_width // 2 + rule("pSD_i"), rows.p_centre + p_height // 2 + rule("pSD_c"))
+    low = min(rows.p_centre - half(p_width) - rule("pSD_i"), rows.p_centre - half(p_height) - rule("pSD_c"))
+    high = max(rows.p_centre + upper(p_width) + rule("pSD_i"), rows.p_centre + upper(p_height) + rule("pSD_c"))
     canvas.box("pSD", 0, low, width, high)
 
     # rail connections of contacted diffusions
     for strip in n_strips + p_strips:
         for item in strip.contacts:
-            half = rule("Cnt_a") // 2
+            half_size = half(rule("Cnt_a"))
             if item.net == "VSS":
-                canvas.box("Metal1", item.x - half, rows.vss_top - 1, item.x + half, item.bottom + 1)
+                canvas.box("Metal1", item.x - half_size, rows.vss_top - 1, item.x + half_size, item.bottom + 1)
             elif item.net == "VDD":
-                canvas.box("Metal1", item.x - half, item.top - 1, item.x + half, rows.vdd_bottom + 1)
+                canvas.box("Metal1", item.x - half_size, item.top - 1, item.x + half_size, rows.vdd_bottom + 1)
 
     # supply pins on the rails, on the grid
-    x = snap_up(width // 2 - grid_x() // 2, grid_x())
+    x = snap_up(half(width) - half(grid_x()), grid_x())
     canvas.pin("VSS", "Metal1", x, grid_y())
     canvas.pin("VDD", "Metal1", x, height - grid_y())
 
 
-def gate_contact(canvas, gate, strip, y, net=None):
-    """Poly from a gate to a contact at row y over the gate's centre, with its Metal1 landing."""
+def gate_contact(canvas, gate, strip, y, avoid=(), landing=None):
+    """Poly from a gate to a contact at row y, with its Metal1 landing. The contact sits over
+    the gate where it fits, and else moves along the row on a poly bar, keeping Gat.b to other
+    poly, M1.b to other Metal1 and the via landing of width landing clear of the x in avoid.
+    A gate that carries a pin keeps its contact on the routing grid."""
     gate_to_row(canvas, gate, strip, y)
-    poly_contact(canvas, gate.contact_x, y)
-    return gate.contact_x, y
+    pad = pad_size()
+    landing = landing or half(rule("V1_a")) + rule("V1_c1")
+    band = kdb.Box(0, y - pad, canvas.cell.bbox().right, y + pad)
+    own = kdb.Region(kdb.Box(gate.left, band.bottom, gate.right, band.top))
+    poly = (canvas.region("GatPoly") & kdb.Region(band)).merged().not_interacting(own)
+    metal = canvas.region("Metal1") & kdb.Region(band.enlarged(0, pad))
+    for line in avoid:
+        metal.insert(kdb.Box(line - half(rule("M1_a")), band.bottom, line + upper(rule("M1_a")), band.top))
+    cap = half(rule("Cnt_a")) + rule("M1_c1")
+    width = canvas.cell.bbox().right
+
+    def fits(x):
+        bar = kdb.Region(kdb.Box(min(x - half(pad), gate.left), y - half(pad), max(x + upper(pad), gate.right), y + upper(pad)))
+        if not bar.sized(rule("Gat_b") - 1).interacting(poly).is_empty():
+            return False
+        land = kdb.Region(kdb.Box(x - max(cap, landing), y - landing, x + max(cap, landing), y + landing))
+        if not land.sized(rule("M1_b") - 1).interacting(metal).is_empty():
+            return False
+        return max(cap, landing) + half(rule("M1_b")) <= x <= width - max(cap, landing) - half(rule("M1_b"))
+
+    step = grid_x() if gate.snap else 5
+    origin = gate.contact_x
+    for distance in range(0, 4000, step):
+        for x in (origin - distance, origin + distance):
+            if fits(x):
+                if x != origin or gate.length < pad:
+                    canvas.box("GatPoly", min(x - half(pad), gate.left), y - half(pad),
+                               max(x + upper(pad), gate.right), y + upper(pad))
+                poly_contact(canvas, x, y)
+                gate.contact_x = x
+                return x, y
+    raise LayoutError(f"no room for the contact of {gate.name} on its row")
 
 
 def link_gates(canvas, first, second, y, thickness=None):
     """A poly bridge at row y between two gates' poly lines."""
     thickness = thickness or pad_size()
-    canvas.box("GatPoly", first.left, y - thickness // 2, second.right, y + thickness - thickness // 2)
+    canvas.box("GatPoly", first.left, y - half(thickness), second.right, y + thickness - half(thickness))
 
 
 def vertical_metal1(canvas, x, y1, y2):

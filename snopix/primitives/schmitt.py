@@ -4,8 +4,8 @@ NMOS side: VSS - MNS (VBN) - MN1 (IN) - x - MN2 (IN) - OUT, feedback MN3 from x 
 PMOS side: VDD - MPS (VBP) - MP1 (IN) - y - MP2 (IN) - OUT, feedback MP3 from y to VSS.
 """
 
-from ..devices import Diffusion, Gate, Strip, place
-from ..route import grid_x, poly_contact, rule, snap_up, via, wire
+from ..devices import Diffusion, Gate, Strip, gate_to_row, place
+from ..route import grid_x, half, poly_contact, rule, snap_up, via, wire
 from .common import Built, LayoutError, align, fingers_strip, nm_size, single
 from .rows import draw_frame, gate_contact, link_gates, margin, plan_rows, well_margin
 
@@ -28,7 +28,7 @@ def strips(sizes):
 
     n_main = [
         Diffusion("VSS"),
-        Gate("MNS", "VBN", nstarve.width, nstarve.length, snap=True),
+        Gate("MNS", "VBN", nstarve.width, nstarve.length, snap=True, padded=True),
         Diffusion("b", contacted=False),
         Gate("MN1", "IN", nmos.width, nmos.length),
         Diffusion("x"),
@@ -37,7 +37,7 @@ def strips(sizes):
     ]
     p_main = [
         Diffusion("VDD"),
-        Gate("MPS", "VBP", pstarve.width, pstarve.length, snap=True),
+        Gate("MPS", "VBP", pstarve.width, pstarve.length, snap=True, padded=True),
         Diffusion("a", contacted=False),
         Gate("MP1", "IN", pmos.width, pmos.length),
         Diffusion("y"),
@@ -61,7 +61,7 @@ def layout(canvas, sizes, pitch):
     place(n_feedback, edge)
     start = n_feedback.right + rule("Act_b")
     # keep the VDD drop of the feedback NMOS clear of the main PMOS strip's Metal1
-    start = max(start, n_feedback.contacts[0].x + rule("Cnt_a") // 2 + rule("M1_b") - rule("Cnt_c"))
+    start = max(start, n_feedback.contacts[0].x + half(rule("Cnt_a")) + rule("M1_b") - rule("Cnt_c"))
     align([n_main, p_main], start)
     place(p_feedback, p_main.right + rule("Act_b"))
 
@@ -90,7 +90,8 @@ def layout(canvas, sizes, pitch):
     # input: shared poly of MN1/MP1 and MN2/MP2, bridged on the middle row
     pairs = [(n_main.gate(n), p_main.gate(p)) for n, p in (("MN1", "MP1"), ("MN2", "MP2"))]
     for ngate, pgate in pairs:
-        canvas.box("GatPoly", ngate.left, rows.n_centre, ngate.right, rows.p_centre)
+        gate_to_row(canvas, ngate, n_main, rows.middle)
+        gate_to_row(canvas, pgate, p_main, rows.middle)
     first, second = pairs[0][0], pairs[1][0]
     link_gates(canvas, first, second, rows.middle)
     out_column = n_main.items[-1].x
@@ -103,13 +104,14 @@ def layout(canvas, sizes, pitch):
     wire(canvas, "Metal1", out_column, n_out.top - 80, out_column, p_out.bottom + 80)
     # the feedback gates are contacted on the middle row, which Metal2 crosses to the output
     feedback = [(gate, n_feedback) for gate in n_feedback.gates] + [(gate, p_feedback) for gate in p_feedback.gates]
+    drops = [item.x for item in n_feedback.diffusion("VDD") + p_feedback.diffusion("VSS")]
     for gate, strip in feedback:
-        gate_contact(canvas, gate, strip, rows.middle)
+        gate_contact(canvas, gate, strip, rows.middle, avoid=drops)
         via(canvas, "Metal1", gate.contact_x, rows.middle)
     via(canvas, "Metal1", out_column, rows.middle)
     xs = [gate.contact_x for gate, _ in feedback] + [out_column]
     wire(canvas, "Metal2", min(xs), rows.middle, max(xs), rows.middle)
-    canvas.pin("OUT", "Metal2", (out_column + grid_x() // 2) // grid_x() * grid_x(), rows.middle)
+    canvas.pin("OUT", "Metal2", (out_column + half(grid_x())) // grid_x() * grid_x(), rows.middle)
 
     # internal nodes x and y on Metal2 over their rows
     link(canvas, n_feedback.diffusion("x") + n_main.diffusion("x"), low=True)
@@ -120,7 +122,7 @@ def layout(canvas, sizes, pitch):
 
 def link(canvas, diffusions, low):
     """Join contacted diffusions of one net by Metal2 near the outer edge of their row."""
-    offset = rule("Mn_a") // 2
+    offset = half(rule("Mn_a"))
     y = max(item.bottom for item in diffusions) + offset if low else min(item.top for item in diffusions) - offset
     for item in diffusions:
         via(canvas, "Metal1", item.x, y)
@@ -130,11 +132,11 @@ def link(canvas, diffusions, low):
 
 def input_column(first, second, out_column):
     """A grid column on the input bridge whose landing clears the output wire."""
-    clearance = (rule("Cnt_a") + 2 * rule("M1_c1")) // 2 + rule("M1_b") + rule("M1_a") // 2
+    clearance = half(rule("Cnt_a") + 2 * rule("M1_c1")) + rule("M1_b") + half(rule("M1_a"))
     step = grid_x()
     candidates = [x for x in range(snap_up(first.left, step), second.right + 1, step)
                   if abs(x - out_column) >= clearance]
     if not candidates:
         raise LayoutError("no grid column for the input contact between the input gates")
-    middle = (first.centre + second.centre) // 2
+    middle = half(first.centre + second.centre)
     return min(candidates, key=lambda x: abs(x - middle))

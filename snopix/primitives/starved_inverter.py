@@ -1,7 +1,7 @@
 """Inverter whose pull-up is current-starved: VDD - MPS (VBP) - MP1 (IN) - OUT, MN1 (IN) to VSS."""
 
-from ..devices import Diffusion, Gate, Strip, pad_size, place
-from ..route import grid_x, poly_contact, rule, snap_up, wire
+from ..devices import Diffusion, Gate, Strip, gate_to_row, pad_size, place
+from ..route import grid_x, half, poly_contact, rule, snap_up, wire
 from .common import Built, LayoutError, nm_size, single
 from .rows import draw_frame, gate_contact, margin, plan_rows, well_margin
 
@@ -20,7 +20,7 @@ def layout(canvas, sizes, pitch):
 
     p_strip = Strip("p", [
         Diffusion("VDD"),
-        Gate("MPS", "VBP", pstarve.width, pstarve.length, snap=True),
+        Gate("MPS", "VBP", pstarve.width, pstarve.length, snap=True, padded=True),
         Diffusion("a", contacted=False),
         Gate("MP1", "IN", pmos.width, pmos.length),
         Diffusion("OUT", snap=True),
@@ -28,7 +28,7 @@ def layout(canvas, sizes, pitch):
     n_strip = Strip("n", [
         Diffusion("VSS"),
         Gate("MN1", "IN", nmos.width, nmos.length),
-        Diffusion("OUT"),
+        Diffusion("OUT", snap=True),
     ])
     edge = margin()
 
@@ -48,12 +48,12 @@ def layout(canvas, sizes, pitch):
         raise LayoutError("the input gates or the drains of the starved inverter do not line up")
 
     # the input is contacted right of the output column, so a short gate still fits
-    clearance = (rule("Cnt_a") + 2 * rule("M1_c1")) // 2 + rule("M1_b") + rule("M1_a") // 2
+    clearance = half(rule("Cnt_a") + 2 * rule("M1_c1")) + rule("M1_b") + half(rule("M1_a"))
     in_x = snap_up(out_x + clearance, grid_x())
 
     width, height = pitch
     content = max(n_strip.right + edge, p_strip.right + p_edge,
-                  in_x + (rule("Cnt_a") + 2 * rule("M1_c1")) // 2 + rule("M1_b") // 2)
+                  in_x + half(rule("Cnt_a") + 2 * rule("M1_c1")) + half(rule("M1_b")))
     if content > width:
         raise LayoutError(f"the pitch width is {(content - width) / 1000:.2f} um short of the devices")
 
@@ -66,9 +66,10 @@ def layout(canvas, sizes, pitch):
 
     # shared input poly, bridged under the output wire to its contact on the middle row
     mn1 = n_strip.gate("MN1")
-    canvas.box("GatPoly", min(mn1.left, mp1.left), rows.n_centre, max(mn1.right, mp1.right), rows.p_centre)
+    gate_to_row(canvas, mn1, n_strip, rows.middle)
+    gate_to_row(canvas, mp1, p_strip, rows.middle)
     link = pad_size()
-    canvas.box("GatPoly", mp1.left, rows.middle - link // 2, in_x, rows.middle + link - link // 2)
+    canvas.box("GatPoly", min(mn1.left, mp1.left), rows.middle - half(link), in_x, rows.middle + link - half(link))
     poly_contact(canvas, in_x, rows.middle)
     canvas.pin("IN", "Metal1", in_x, rows.middle)
 
