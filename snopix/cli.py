@@ -22,6 +22,12 @@ def command_build(arguments):
     return 1 if failed else 0
 
 
+def command_check(arguments):
+    from .layout_check import run
+
+    return run(arguments.gds, arguments.cells)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="snopix")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -29,6 +35,10 @@ def main(argv=None):
     build.add_argument("descriptions", nargs="+", type=Path)
     build.add_argument("--out", type=Path, default=Path("build"))
     build.set_defaults(run=command_build)
+    check = commands.add_parser("check", help="check built GDS files against the library's layout rules")
+    check.add_argument("--cells", type=Path, default=Path("cells"), help="folder of the cell descriptions")
+    check.add_argument("gds", nargs="+", type=Path)
+    check.set_defaults(run=command_check)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 
