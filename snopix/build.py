@@ -1,5 +1,6 @@
 """Build a described cell and its 2x2 tile into GDS and SPICE views."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,16 +8,20 @@ import klayout.db as kdb
 
 from . import describe, tech
 from .describe import DescriptionError
-from .primitives import schmitt, starved_inverter
+from .primitives import photodiode, schmitt, starved_inverter, tap_ring
+from .primitives.common import Built
 
-from .route import Canvas, LayoutError, finish
-from .views import spice
+from .route import Canvas, LayoutError, finish, half, upper, via, wire
+from .views import lef, spice
 
 GENERATORS = {
     "schmitt": schmitt,
     "starved_inverter": starved_inverter,
 }
 SUPPLIES = ("VDD", "VSS")
+
+# LEF pin directions by port name, without a tile's instance suffix (IN_0 is an IN)
+LEF_DIRECTIONS = {"IN": "INPUT", "OUT": "OUTPUT", "VBN": "INPUT", "VBP": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
 @dataclass
@@ -27,21 +32,27 @@ class Result:
     pins: dict
 
     @property
+    def joined(self):
+        """Supplies that the tile's cells do not share by abutment: a ring between the cells
+        separates them, so the level above must join them."""
+        ring = self.description.guard_ring
+        if self.description.kind == "tap_ring" or ring == "none":
+            return []
+        inner = {"ptap": ["VDD"], "ntap": ["VSS"], "double": ["VDD"]}[ring]
+        return [net for net in inner if net in self.pins[self.description.cell]]
+
+    @property
     def cells(self):
         return list(self.netlists)
 
 
 def draw(description):
     """Draw the cell and its 2x2 tile in memory; refuse with the description key at fault."""
-    generator = GENERATORS[description.kind]
-    if description.guard_ring != "none":
-        raise DescriptionError(description.source, "guard_ring",
-                               f"'{description.guard_ring}' rings are not drawn by the {description.kind} generator yet")
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     canvas = Canvas(layout, description.cell)
     try:
-        built = generator.layout(canvas, description.devices, description.pitch_nm)
+        built = draw_cell(layout, canvas, description)
         finish(canvas)
     except LayoutError as error:
         raise DescriptionError(description.source, error.key, str(error)) from None
@@ -52,10 +63,33 @@ def draw(description):
                                f"the drawn cell spans {bbox} rather than the pitch; the content does not fit")
 
     netlists = {description.cell: spice.render(description.kind, description.cell, description.source,
-                                               description.devices)}
+                                               description.devices, description.sizes, built.ports)}
     tile_name, tile_netlist, tile_pins = tile(layout, canvas, built, description)
     netlists[tile_name] = tile_netlist
     return Result(description, layout, netlists, {description.cell: canvas.pins, tile_name: tile_pins})
+
+
+def draw_cell(layout, canvas, description):
+    kind, pitch = description.kind, description.pitch_nm
+    if kind == "tap_ring":
+        inner = tuple(int(round(value * 1000)) for value in description.inner)
+        return tap_ring.layout(canvas, None, pitch, description.guard_ring, inner)
+    if kind == "photodiode":
+        return photodiode.layout(canvas, description, pitch)
+    generator = GENERATORS[kind]
+    if description.guard_ring == "none":
+        return generator.layout(canvas, description.devices, pitch)
+
+    # a ringed primitive: the plain cell drawn smaller, placed inside the rings
+    dx, dy = tap_ring.offset(description.guard_ring)
+    inner = (pitch[0] - 2 * dx, pitch[1] - 2 * dy)
+    if inner[0] <= 0 or inner[1] <= 0:
+        raise LayoutError("the pitch leaves no room inside the guard ring")
+    core = Canvas(layout, f"{description.cell}_core")
+    built = generator.layout(core, description.devices, inner)
+    finish(core)
+    tap_ring.wrap(canvas, core, description.guard_ring, pitch, built.rows)
+    return Built(pitch[0], pitch[1], built.ports, built.rows)
 
 
 def tile(layout, canvas, built, description):
@@ -70,6 +104,7 @@ def tile(layout, canvas, built, description):
         kdb.Trans(0, True, width, 2 * height),
     ]
     signals = [port for port in built.ports if port not in SUPPLIES]
+    supplies = [port for port in built.ports if port in SUPPLIES]
     instances = []
     for index, trans in enumerate(placements):
         top.cell.insert(kdb.CellInstArray(canvas.cell.cell_index(), trans))
@@ -77,19 +112,36 @@ def tile(layout, canvas, built, description):
             metal, x, y = places[0]
             point = trans * kdb.Point(x, y)
             label = net if net in SUPPLIES else f"{net}_{index}"
-            if net in SUPPLIES and index % 2 == 1:
-                continue
             top.pin(label, metal, point.x, point.y)
         instances.append([port if port in SUPPLIES else f"{port}_{index}" for port in built.ports])
-    ports = [f"{port}_{index}" for index in range(4) for port in signals] + list(SUPPLIES)
+    if description.guard_ring == "double":
+        bridge_wells(top, width, height)
+    ports = [f"{port}_{index}" for index in range(4) for port in signals] + supplies
     netlist = spice.render_tile(name, description.cell, description.source, ports, instances)
     return name, netlist, top.pins
+
+
+def bridge_wells(top, width, height):
+    """Join the n-tap rings of neighbouring cells in Metal2 across the p-tap rings between
+    them, so that the n-wells on either side are one net (NW.b1 keeps 1.8 um between wells
+    of different nets)."""
+    band = tap_ring.bands("double")[1]
+    middle = half(band.metal[0] + band.metal[1])
+    for y in (half(height), height + upper(height)):
+        via(top, "Metal1", width - middle, y)
+        via(top, "Metal1", width + middle, y)
+        wire(top, "Metal2", width - middle, y, width + middle, y)
+    for x in (half(half(width)), width + half(half(width))):
+        via(top, "Metal1", x, height - middle, horizontal=False)
+        via(top, "Metal1", x, height + middle, horizontal=False)
+        wire(top, "Metal2", x, height - middle, x, height + middle)
 
 
 def write(result, out):
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "lef").mkdir(parents=True, exist_ok=True)
     cell = result.description.cell
     for name in result.cells:
         target = result.layout.cell(name)
@@ -97,6 +149,10 @@ def write(result, out):
         options.add_cell(target.cell_index())
         result.layout.write(str(out / "gds" / f"{name}.gds"), options)
         (out / "spice" / f"{name}.spice").write_text(result.netlists[name])
+        ports = lef.subckt_ports(result.netlists[name], name)
+        directions = {port: LEF_DIRECTIONS.get(re.sub(r"_\d+$", "", port), "INOUT") for port in ports}
+        text = lef.lef_text(result.layout, name, result.pins[name], ports, directions, result.description.source)
+        (out / "lef" / f"{name}.lef").write_text(text)
     return [out / "gds" / f"{cell}.gds"]
 
 

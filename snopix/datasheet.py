@@ -19,6 +19,12 @@ SUMMARY = {
         "nodes of the stacks and set the hysteresis. In the pixel it is X1, driven by the source "
         "follower on PF, with its output on S."
     ),
+    "photodiode": (
+        "The cell holds the photodiode D1, the PDK's dantenna, under a Metal5 shield tied to VSS with "
+        "one aperture centred over the diode. The diode's contacts run along its left edge, outside "
+        "the aperture, and the PDK's no-fill layers keep metal fill out of the light path. A p-tap "
+        "ring at the boundary ties the substrate, which is the diode's anode, to VSS."
+    ),
     "starved_inverter": (
         "The cell is an inverter whose pull-up runs through a starving device (MPS on VBP). Its rising "
         "edge is slow and sets the reset time of the pixel, its falling edge is fast. In the pixel it "
@@ -34,6 +40,10 @@ PORTS = {
         ("VBP", "input", "gate of the PMOS starving device"),
         ("VDD", "supply", "1.2 V"),
         ("VSS", "supply", "ground and substrate"),
+    ],
+    "photodiode": [
+        ("PD", "inout", "cathode of D1"),
+        ("VSS", "supply", "anode of D1 (the substrate), ring and shield"),
     ],
     "starved_inverter": [
         ("IN", "input", "inverter input (S in the pixel)"),
@@ -55,8 +65,10 @@ LIMITATIONS = {
 
 # figures without a limit that the datasheet also shows: bench, figure, unit
 FIGURES = {
-    "schmitt": [("schmitt_levels", "v_low", "V"), ("schmitt_levels", "v_high", "V")],
+    "schmitt": [("schmitt_levels", "v_low", "V", "run.log"), ("schmitt_levels", "v_high", "V", "run.log")],
     "starved_inverter": [],
+    "photodiode": [("photodiode_cap", "c_hand_ff", "fF", "post.log"),
+                   ("photodiode_cap", "c_wiring_ff", "fF", "post.log")],
 }
 
 DEVICE_NAMES = {
@@ -83,8 +95,10 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def read_values(path, rows):
-    """Values of the named rows at each corner; every row must hold every corner."""
+def read_values(path, rows, corners_of=None):
+    """Values of the named rows at each corner; every row must hold each of its corners
+    (every corner unless corners_of names fewer)."""
+    corners_of = corners_of or {}
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
@@ -100,7 +114,7 @@ def read_values(path, rows):
             except ValueError:
                 raise DatasheetError(f"{path}: '{record['value']}' of {record['row']} is not a number") from None
     for row in rows:
-        for corner in CORNERS:
+        for corner in corners_of.get(row, CORNERS):
             if (row, corner) not in values:
                 raise DatasheetError(f"{path} holds no value of {row} at {corner}")
     return values
@@ -109,9 +123,9 @@ def read_values(path, rows):
 def read_figures(run_folder, figures):
     """Printed bench figures at each corner, from the run logs of a sign-off run."""
     values = {}
-    for bench, name, _ in figures:
+    for bench, name, _, log_name in figures:
         for corner in CORNERS:
-            log = run_folder / "spec" / bench / corner / "run.log"
+            log = run_folder / "spec" / bench / corner / log_name
             try:
                 text = log.read_text()
             except OSError:
@@ -132,10 +146,14 @@ def render(description, rows, values, run):
 
     lines += ["Ports", "-----", "", table(["Port", "Direction", "Meaning"], PORTS[kind]), ""]
 
-    sizes = [(DEVICE_NAMES.get(key, key), f"{device['w']:g}", f"{device['l']:g}", device["fingers"])
-             for key, device in description.devices.items()]
-    lines += ["Devices", "-------", "", "Widths are given for one finger, in um.", "",
-              table(["Device", "W", "L", "Fingers"], sizes), ""]
+    if description.devices:
+        sizes = [(DEVICE_NAMES.get(key, key), f"{device['w']:g}", f"{device['l']:g}", device["fingers"])
+                 for key, device in description.devices.items()]
+        lines += ["Devices", "-------", "", "Widths are given for one finger, in um.", "",
+                  table(["Device", "W", "L", "Fingers"], sizes), ""]
+    if description.sizes:
+        shapes = [(key, f"{size[0]:g}", f"{size[1]:g}") for key, size in description.sizes.items()]
+        lines += ["Sizes", "-----", "", "Sizes are given in um.", "", table(["Shape", "W", "L"], shapes), ""]
     width, height = description.pitch
     lines += [f"The cell is {width:g} um x {height:g} um ({width * height:.2f} um2). Its 2x2 tile "
               f"``{description.cell}_2x2`` abuts four cells with the upper row mirrored.", ""]
@@ -147,9 +165,10 @@ def render(description, rows, values, run):
             limit.append(f">= {row['min']:g}")
         if row.get("max") is not None:
             limit.append(f"<= {row['max']:g}")
-        cells = [f"{values[(row['name'], corner)]:.4g}" for corner in CORNERS]
+        cells = [f"{values[(row['name'], corner)]:.4g}" if (row["name"], corner) in values else "not run"
+                 for corner in CORNERS]
         measured.append([row["name"], row.get("unit", "")] + cells + [" and ".join(limit) or "none"])
-    for bench, name, unit in FIGURES[kind]:
+    for bench, name, unit, _ in FIGURES[kind]:
         cells = [f"{values[(name, corner)]:.4g}" for corner in CORNERS]
         measured.append([f"{bench}.{name}", unit] + cells + ["none"])
     lines += ["Measured", "--------", "",
@@ -188,7 +207,8 @@ def main(argv=None):
     try:
         description = describe.load(arguments.description)
         rows = rows_of(arguments.config, description.cell)
-        values = read_values(arguments.run / "spec" / "values.csv", [row["name"] for row in rows])
+        values = read_values(arguments.run / "spec" / "values.csv", [row["name"] for row in rows],
+                             {row["name"]: row["corners"] for row in rows if "corners" in row})
         values.update(read_figures(arguments.run, FIGURES[description.kind]))
         report = json.loads((arguments.run / "report.json").read_text())
     except (DatasheetError, describe.DescriptionError, OSError, ValueError) as error:

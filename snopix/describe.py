@@ -14,6 +14,22 @@ DEVICE_KEYS = ("w", "l", "fingers")
 
 # the devices of each kind: key -> device type, and keys that fill in others when absent
 KINDS = {
+    "photodiode": {
+        "devices": {},
+        "required": (),
+        "defaults": {},
+        "sizes": {"diode": "dantenna", "aperture": None},
+        "rings": ("ptap", "double"),
+        "ring": "ptap",
+    },
+    "tap_ring": {
+        "devices": {},
+        "required": (),
+        "defaults": {},
+        "sizes": {"inner": None},
+        "rings": ("ptap", "ntap", "double"),
+        "ring": None,
+    },
     "schmitt": {
         "devices": {
             "nmos": "nmos",
@@ -55,6 +71,19 @@ class Description:
     devices: dict
     source: str = "<call>"
     raw: dict = field(default_factory=dict)
+    sizes: dict = field(default_factory=dict)
+
+    @property
+    def diode(self):
+        return self.sizes["diode"]
+
+    @property
+    def aperture(self):
+        return self.sizes["aperture"]
+
+    @property
+    def inner(self):
+        return self.sizes["inner"]
 
     @property
     def pitch_nm(self):
@@ -132,8 +161,9 @@ def check(data, source):
         raise DescriptionError(source, "kind", f"'{kind}' is not a known kind ({', '.join(sorted(KINDS))})")
     spec = KINDS[kind]
 
+    sizes_spec = spec.get("sizes", {})
     for key in data:
-        if key not in COMMON_KEYS and key not in spec["devices"]:
+        if key not in COMMON_KEYS and key not in spec["devices"] and key not in sizes_spec:
             raise DescriptionError(source, key, f"is not a key of a '{kind}' description")
 
     cell = data.get("cell")
@@ -150,9 +180,12 @@ def check(data, source):
         if value <= 0 or not _on_grid(value, step):
             raise DescriptionError(source, "pitch", f"the {axis} {value:g} um is not a multiple of the {step:g} um routing grid")
 
-    guard_ring = data.get("guard_ring", "none")
+    guard_ring = data.get("guard_ring", spec.get("ring") or "none")
     if guard_ring not in GUARD_RINGS:
         raise DescriptionError(source, "guard_ring", f"{guard_ring!r} is not one of {', '.join(GUARD_RINGS)}")
+    allowed = spec.get("rings")
+    if allowed and guard_ring not in allowed:
+        raise DescriptionError(source, "guard_ring", f"a '{kind}' needs one of {', '.join(allowed)}, not {guard_ring!r}")
     pin_side = data.get("pin_side", "left")
     if pin_side not in PIN_SIDES:
         raise DescriptionError(source, "pin_side", f"{pin_side!r} is not one of {', '.join(PIN_SIDES)}")
@@ -175,4 +208,38 @@ def check(data, source):
         if key in devices:
             check_device(source, key, "nmos" if key == "nstarve" else "pmos", devices[key])
 
-    return Description(cell, kind, pitch, guard_ring, pin_side, devices, source, dict(data))
+    sizes = {}
+    for key, minimum_of in sizes_spec.items():
+        if key not in data:
+            raise DescriptionError(source, key, "is missing")
+        sizes[key] = check_size(source, key, data[key], minimum_of)
+
+    return Description(cell, kind, pitch, guard_ring, pin_side, devices, source, dict(data), sizes)
+
+
+def check_size(source, key, value, minimum_of=None):
+    """A rectangle's size, as {w, l} or [w, l] in um, on the 5 nm grid and above the kit's
+    minimum for the named device."""
+    if isinstance(value, dict):
+        for name in value:
+            if name not in ("w", "l"):
+                raise DescriptionError(source, f"{key}.{name}", "is not a size key (w, l)")
+        if "w" not in value or "l" not in value:
+            raise DescriptionError(source, key, "must give w and l")
+        pair = (value["w"], value["l"])
+    elif isinstance(value, (list, tuple)) and len(value) == 2:
+        pair = tuple(value)
+    else:
+        raise DescriptionError(source, key, "must be a width and a length in um")
+    width, length = (_number(source, key, item) for item in pair)
+    for item in (width, length):
+        if item <= 0:
+            raise DescriptionError(source, key, f"{item:g} um is not a positive size")
+        if not _on_grid(item, tech.MANUFACTURING_GRID):
+            raise DescriptionError(source, key, f"{item:g} um is not on the 5 nm grid")
+    if minimum_of:
+        for item, limit in ((width, f"{minimum_of}_minW"), (length, f"{minimum_of}_minL")):
+            minimum = tech.size(limit)
+            if item < minimum - 1e-9:
+                raise DescriptionError(source, key, f"{item:g} um is below the kit minimum of {minimum:g} um")
+    return (width, length)

@@ -246,9 +246,11 @@ def tap_row(canvas, kind, left, right, bottom):
     return (left, bottom, right, top)
 
 
-def dantenna(canvas, x, y, width, length):
-    """The kit's ndiff-to-substrate diode, drawn at (x, y) lower left: Activ with a contact
-    array, its Metal1 kept M1.c1 around the contacts, and the diode recognition layer."""
+def dantenna(canvas, x, y, width, length, contacts="array"):
+    """The kit's ndiff-to-substrate diode, drawn at (x, y) lower left, with the diode
+    recognition layer. Contacts fill the diode ('array') or run along its left edge
+    ('edge'), which keeps Metal1 out of the light path. Metal1 keeps M1.c1 around them.
+    Returns the Activ box and the Metal1 box."""
     for value, limit in ((width, "dantenna_minW"), (length, "dantenna_minL")):
         minimum = nm(tech.size(limit))
         if value < minimum:
@@ -261,15 +263,20 @@ def dantenna(canvas, x, y, width, length):
     rows = (length - 2 * inset - 2 * half_size) // pitch + 1
     if columns < 1 or rows < 1:
         raise ValueError("the photodiode is too small for one contact")
-    span_x = (columns - 1) * pitch
     span_y = (rows - 1) * pitch
-    x0 = x + half(width) - half(span_x)
     y0 = y + half(length) - half(span_y)
+    if contacts == "edge":
+        columns = 1
+        x0 = x + rule("Cnt_c") + half_size
+    else:
+        x0 = x + half(width) - half((columns - 1) * pitch)
+    span_x = (columns - 1) * pitch
     for i in range(columns):
         for j in range(rows):
             contact(canvas, x0 + i * pitch, y0 + j * pitch)
     metal = rule("M1_c1")
-    canvas.box("Metal1", x0 - half_size - metal, y0 - half_size - metal, x0 + span_x + half_size + metal, y0 + span_y + half_size + metal)
+    metal_box = canvas.box("Metal1", x0 - half_size - metal, y0 - half_size - metal,
+                           x0 + span_x + half_size + metal, y0 + span_y + half_size + metal)
     dov = nm(tech.size("dantenna_dov"))
     canvas.box("Recog.diode", x - dov, y - dov, x + width + dov, y + length + dov)
-    return (x, y, x + width, y + length)
+    return (x, y, x + width, y + length), metal_box

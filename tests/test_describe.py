@@ -48,13 +48,16 @@ REFUSED_ON_LOAD = [
     ("unknown_kind", "kind", "'comparator' is not a known kind"),
     ("unknown_guard_ring", "guard_ring", "'triple' is not one of none, ptap, ntap, double"),
     ("unknown_pin_side", "pin_side", "'centre' is not one of left, right, top, bottom"),
+    ("photodiode_guard_ring_none", "guard_ring", "a 'photodiode' needs one of ptap, double, not 'none'"),
+    ("tap_ring_guard_ring_none", "guard_ring", "a 'tap_ring' needs one of ptap, ntap, double, not 'none'"),
+    ("photodiode_missing_aperture", "aperture", "is missing"),
+    ("photodiode_diode_below", "diode", "0.475 um is below the kit minimum of 0.48 um"),
 ]
 
 # accepted by the checker, refused when drawn
 REFUSED_ON_BUILD = [
-    ("guard_ring_ptap", "guard_ring", "'ptap' rings are not drawn"),
-    ("guard_ring_ntap", "guard_ring", "'ntap' rings are not drawn"),
-    ("guard_ring_double", "guard_ring", "'double' rings are not drawn"),
+    ("guard_ring_ptap_short", "pitch", "the pitch height is 0.42 um short of the devices"),
+    ("photodiode_aperture_over_contacts", "aperture", "reaches over the diode's contact column"),
     ("stacked_fingers", "nmos.fingers", "nmos sits in a series stack and is drawn with one finger only"),
     ("cell_name_mismatch", "cell", "'schmitt' differs from the file's name 'cell_name_mismatch'"),
 ]
@@ -90,6 +93,9 @@ BUILT = [
     "schmitt_width_minimum",
     "schmitt_length_minimum",
     "guard_ring_none",
+    "guard_ring_ptap",
+    "guard_ring_ntap",
+    "guard_ring_double",
     "pin_side_left",
     "pin_side_right",
     "pin_side_top",
@@ -142,6 +148,8 @@ def test_accepted_writes_cell_and_tile(name, tmp_path):
     assert written(tmp_path) == [
         f"gds/{name}.gds",
         f"gds/{name}_2x2.gds",
+        f"lef/{name}.lef",
+        f"lef/{name}_2x2.lef",
         f"spice/{name}.spice",
         f"spice/{name}_2x2.spice",
     ]
@@ -150,7 +158,7 @@ def test_accepted_writes_cell_and_tile(name, tmp_path):
 @pytest.mark.parametrize("path", sorted(CELLS.glob("*.yaml")), ids=lambda path: path.stem)
 def test_library_cells_build(path, tmp_path):
     build_file(path, tmp_path)
-    assert len(written(tmp_path)) == 4
+    assert len(written(tmp_path)) == 6
 
 
 # no pitch can line up input gates of unequal length
@@ -187,7 +195,7 @@ def test_one_step_under_smallest_pitch(path, axis, tmp_path):
     message = str(error)
     side = ("width", "height")[axis]
     assert message.startswith(f"{source}: pitch: "), message
-    assert f"the pitch {side} is" in message and "short of the devices" in message, message
+    assert f"the pitch {side} is" in message and "short of the" in message, message
     assert empty(source.parent / "out")
 
 
@@ -239,7 +247,7 @@ SCHMITT = {
 def test_call_accepted(tmp_path):
     result = snopix.build("schmitt", out=tmp_path, **SCHMITT)
     assert result.cells == ["schmitt", "schmitt_2x2"]
-    assert len(written(tmp_path)) == 4
+    assert len(written(tmp_path)) == 6
 
 
 @pytest.mark.parametrize("key, value, refused_key, reason", [
@@ -247,7 +255,7 @@ def test_call_accepted(tmp_path):
     ("starve", {"w": 0.15, "l": 0.125}, "starve.l", "below the kit minimum"),
     ("pitch", [6.72, 3.781], "pitch", "not a multiple of the 0.42 um routing grid"),
     ("pitch", [2.88, 3.78], "pitch", "short of the devices"),
-    ("guard_ring", "ptap", "guard_ring", "not drawn"),
+    ("guard_ring", "ptap", "pitch", "short of the devices"),
     ("colour", "red", "colour", "is not a key"),
 ])
 def test_call_refused(key, value, refused_key, reason, tmp_path):

@@ -281,7 +281,8 @@ def test_dantenna(width, length, tmp_path):
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     canvas = Canvas(layout, "diode")
-    assert dantenna(canvas, 1000, 2000, width, length) == (1000, 2000, 1000 + width, 2000 + length)
+    activ, _ = dantenna(canvas, 1000, 2000, width, length)
+    assert activ == (1000, 2000, 1000 + width, 2000 + length)
     path = tmp_path / "diode.gds"
     layout.write(str(path))
     layout, cell = read(path)

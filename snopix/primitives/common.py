@@ -18,7 +18,7 @@ class Built:
     width: int
     height: int
     ports: list
-    notes: list = field(default_factory=list)
+    rows: object = None
 
 
 def nm_size(device):

@@ -117,7 +117,7 @@ def layout(canvas, sizes, pitch):
     link(canvas, n_feedback.diffusion("x") + n_main.diffusion("x"), low=True)
     link(canvas, p_main.diffusion("y") + p_feedback.diffusion("y"), low=False)
 
-    return Built(width, height, PORTS)
+    return Built(width, height, PORTS, rows)
 
 
 def link(canvas, diffusions, low):

@@ -77,4 +77,4 @@ def layout(canvas, sizes, pitch):
     n_out, p_out = n_strip.items[-1], p_strip.items[-1]
     wire(canvas, "Metal1", out_x, n_out.top - 80, out_x, p_out.bottom + 80)
     canvas.pin("OUT", "Metal1", out_x, rows.middle)
-    return Built(width, height, PORTS)
+    return Built(width, height, PORTS, rows)

@@ -22,9 +22,14 @@ def size_text(device):
     return f"w={width:g}u l={device['l']:g}u ng={fingers}"
 
 
-def render(kind, cell, source, devices):
+def render(kind, cell, source, devices, sizes=None, ports=None):
     template = _environment().get_template(f"{kind}.spice.j2")
-    return template.render(cell=cell, source=source, size=size_text, **devices)
+    return template.render(cell=cell, source=source, size=size_text, um=um_text, ports=ports or [],
+                           **devices, **(sizes or {}))
+
+
+def um_text(value):
+    return f"{round(value, 4):g}u"
 
 
 def render_tile(cell, base, source, ports, instances):
