@@ -1,10 +1,12 @@
 PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
+# run the package from this folder, which a copy of the project (a planted fault) needs too
+SNOPIX := $(BIN)/python -m snopix.cli
 DESCRIPTIONS := $(wildcard cells/*.yaml)
 export PDK ?= ihp-sg13g2
 
-.PHONY: all cells test pytest signoff sweep bench views clean
+.PHONY: all cells test pytest signoff sweep bench views check clean
 
 all: cells
 
@@ -15,9 +17,9 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 cells: $(VENV)/installed
-	$(BIN)/snopix build --out build $(DESCRIPTIONS)
+	$(SNOPIX) build --out build $(DESCRIPTIONS)
 
-test: pytest signoff sweep
+test: pytest check signoff sweep
 
 pytest: cells
 	$(BIN)/pytest -q
@@ -28,16 +30,23 @@ signoff: cells
 # the generators over the size cases of the tests, judged by DRC and LVS
 sweep: $(VENV)/installed
 	rm -rf build/sweep
-	$(BIN)/python -m snopix.sweep --out build/sweep $(DESCRIPTIONS) tests/cases/descriptions/*.yaml tests/cases/sweep/*.yaml
-	signoff run build/sweep/sweep.toml --only drc,lvs
+	$(BIN)/python -m snopix.sweep --out build/sweep --required $(DESCRIPTIONS) tests/cases/sweep/*.yaml \
+		--optional tests/cases/descriptions/*.yaml
+	$(SNOPIX) check --cells build/sweep/cells build/sweep/gds/*.gds
+	signoff run build/sweep/sweep.toml --only drc
+	signoff run build/sweep/sweep_lvs.toml --only lvs
 
 bench: $(VENV)/installed
 	$(BIN)/python -m snopix.benchmark $(DESCRIPTIONS)
 
+check: cells
+	$(SNOPIX) check build/gds/*.gds
+
 # copy freshly built views over the committed ones, after a change to a generator
 views: cells
-	mkdir -p views/spice
+	mkdir -p views/spice views/lef
 	cp build/spice/*.spice views/spice/
+	cp build/lef/*.lef views/lef/
 
 clean:
 	rm -rf build

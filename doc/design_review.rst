@@ -85,3 +85,51 @@ Findings of the first review
 
 The reset time was also re-estimated at 6 ns to 24 ns rather than 20 ns to 200 ns. The plan asks
 for at least 5 ns at every corner, which ``starved_delay`` holds.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan and the specification raised three cases. Each was checked by the
+shortest run that shows it, and each rule below binds the part named, which carries a ``brief:``
+row in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30 12
+
+   * - No.
+     - Case
+     - Finding and rule
+     - Covered by
+     - Status
+   * - 9
+     - The array count passes when the wrong row is read out
+     - Holds for the plan's bench. With every pixel lit at the same 100 pA and only ROW[0]
+       selected, crossed ROW[0] and ROW[1] lines still give 32 counts within one, and dead
+       rows 2 and 3 are never selected. Rule for ``array_count``: select each row in turn, light
+       the selected row at 100 pA and every other row at a clearly different current, and
+       compare each OUT count with the RSTB count of the addressed pixel.
+     - Later part: ``array_count``. Not built yet; nothing was simulated, because the array
+       does not exist.
+     - not built yet
+   * - 10
+     - Nothing keeps other metal or fill out of the light path
+     - Holds for the plan, which asks only for the Metal5 opening. Rule for every cell with a
+       photodiode: no Metal1 to Metal4, TopMetal1 or TopMetal2 over the aperture, the diode's
+       contacts along one edge outside it, and the kit's no-fill shapes (NoMetFiller and the
+       nofill layer of each metal) over it. The layout check judges both.
+     - ``photodiode`` draws the keep-out and the no-fill shapes, and ``snopix check`` judges
+       them (rule ``light path``) on the photodiode and its tile. The pixel and the array are
+       not built yet.
+     - fixed for the photodiode, not built yet for the pixel and the array
+   * - 11
+     - The reset switch M1 alone breaks the leakage budget
+     - Holds. ``benches/study/m1_off_leakage.sp`` (ff, 85 C, VR 1.0 V, RSTB 1.2 V, plain
+       ngspice 45 with the kit's models) gives 1.00 pA into PD at 0.35 V, 0.71 pA at 0.6 V
+       and 0.21 pA at 1.0 V for W 0.15 um and L 1 um, and 1.23 pA, 0.93 pA and 0.21 pA for
+       L 0.5 um. Against +-0.3 pA and a 0.1 pA spread both rows fail on M1 alone, whatever
+       follower is used. Rule for the pixel front end: the reset switch (device, well bias,
+       off level) or a leakage compensation is chosen together with the follower, and both
+       leakage rows must hold at ff_hot before the pixel is drawn.
+     - Later part: ``pd_leak`` with ``pd_leak_range`` and ``pd_leak_spread``. Not built yet.
+     - still open, listed

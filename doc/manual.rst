@@ -1,0 +1,171 @@
+snopix reference manual
+=======================
+
+snopix draws its cells with KLayout's Python module on IHP SG13G2. Layer numbers and rule values
+are read from the PDK under ``$PDK_ROOT`` when a cell is drawn, and no device is taken from the
+PDK's PCells. Each cell is built together with a 2x2 tile of itself, in which the upper row is
+mirrored about x so that the VDD rails of the two rows meet.
+
+Cell descriptions
+-----------------
+
+A cell is described by one YAML file in ``cells/``, named after the cell, or by the same keys given
+to ``snopix.build(kind, **keys)``. A description that breaks one of the rules below is refused with
+a message that names the file, the key and the reason, and nothing is written for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Kinds
+     - Value
+   * - ``cell``
+     - all
+     - the cell's name, equal to the file's name
+   * - ``kind``
+     - all
+     - ``schmitt``, ``starved_inverter``, ``tap_ring`` or ``photodiode``
+   * - ``pitch``
+     - all
+     - width and height in um, multiples of 0.48 and 0.42; the bounding box is exactly this
+   * - ``guard_ring``
+     - all
+     - ``none``, ``ptap``, ``ntap`` or ``double`` (a photodiode needs ``ptap`` or ``double``,
+       a tap ring any but ``none``)
+   * - ``pin_side``
+     - all
+     - ``left``, ``right``, ``top`` or ``bottom``, the side of the symbol's pins
+   * - ``nmos``, ``pmos``
+     - schmitt, starved_inverter
+     - input devices, ``{w, l, fingers}``
+   * - ``nfeedback``, ``pfeedback``
+     - schmitt
+     - feedback devices MN3 and MP3 (default: the input devices' sizes)
+   * - ``starve``, ``nstarve``, ``pstarve``
+     - schmitt, starved_inverter
+     - starving devices; ``starve`` sets both where the others are not given
+   * - ``diode``, ``aperture``
+     - photodiode
+     - ``{w, l}`` in um of D1 and of the opening in the shield
+   * - ``inner``
+     - tap_ring
+     - ``[w, h]`` in um that the ring leaves clear inside it
+
+A device is given by the width of one finger ``w``, its length ``l`` and its finger count (default
+1). Sizes must lie on the 5 nm grid and at or above the PDK minimum (0.15 um width and 0.13 um
+length for the LV devices, 0.48 um for a side of the dantenna). Devices in a series stack are drawn
+with one finger. A pitch too small for the drawn content is refused with the shortfall of its
+width or height.
+
+Cell frame
+----------
+
+The Schmitt trigger and the starved inverter share one frame. The VSS rail and the substrate tie
+run along the bottom edge, the NMOS row sits above them, then three routing rows on the grid (the
+NMOS gate contacts, the middle row and the PMOS gate contacts), the PMOS row in the n-well, and the
+VDD rail with the well tie along the top edge. Rails, pSD and the n-well reach the cell's edges,
+so that abutted cells merge them. Activ keeps 0.105 um from the left and right edges, PMOS Activ
+keeps NW.c from them, and the well tie keeps NW.e, so that any 2x2 abutment meets Act.b and a lone
+cell meets its enclosures.
+
+Every pin centre lies on the routing grid (0.48 um in x, 0.42 um in y, from the cell's lower-left
+corner). Gates that carry a pin get a grid column for their contact, and other contacts move along
+their row where a neighbouring gate or wire needs room.
+
+Rings
+-----
+
+A ring runs along the cell boundary. A ``ptap`` ring is p+ Activ with contacts under a Metal1 band
+as wide as a VSS rail, and carries the VSS pin. An ``ntap`` ring is n+ Activ in an n-well band and
+carries VDD. A ``double`` ring is a ``ptap`` ring outside an ``ntap`` ring. When a Schmitt trigger
+or a starved inverter has a ring, it is drawn at a smaller pitch and placed inside the ring at a
+grid-aligned offset (0.96 um x 0.84 um for ``ptap``, 1.44 um x 1.26 um for ``ntap``, 1.92 um x
+1.68 um for ``double``). Its VSS rail is joined to a ``ptap`` ring and its VDD rail to an ``ntap``
+ring, and its n-well is joined to an n-well ring. In a tile the supply that no ring carries (VDD
+inside a ``ptap`` ring) is left for the level above to join, and the ``ntap`` rings of a ``double``
+tile are joined in Metal2 across the ``ptap`` rings, so that their n-wells are one net.
+
+Photodiode
+----------
+
+``photodiode`` holds the dantenna D1, centred in the cell, with its contacts in one column along
+its left edge, so that no Metal1 lies over the rest of the diode. Metal5 covers the cell, inset
+0.21 um from every edge so that neighbouring shields keep 0.42 um apart, and has exactly one
+aperture of the described size, centred over D1. The shield is tied to the ring's VSS through a
+via stack. No other metal lies over the aperture, and the PDK's no-fill layers (NoMetFiller and
+the nofill layer of Metal1 to Metal5, TopMetal1 and TopMetal2) cover it, so that fill added at
+tape-out keeps out of the light path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - PD
+     - cathode of D1
+   * - VSS
+     - anode (the substrate) and shield
+   * - VDD
+     - the n-tap ring, with a ``double`` ring only
+
+Layout checks
+-------------
+
+``snopix check [--cells FOLDER] GDS...`` judges built layouts against their descriptions, which it
+finds by the top cell's name (a ``_2x2`` tile takes its cell's description). It prints one line
+for each failure, ``FAIL <gds>: <rule>: <what>``, or ``ok <gds>``, and exits with 1 if anything
+failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Fails when
+   * - ``input``
+     - the GDS is missing, unreadable, has no single top cell or a database unit other than
+       1 nm, or the cell has no valid description
+   * - ``grid``
+     - a pin label of the top cell lies off the routing grid or off metal of its layer, or the
+       cell has no pin
+   * - ``pitch``
+     - the bounding box differs from the pitch (twice the pitch for a tile)
+   * - ``ring``
+     - a described ring is not closed around the cell's centre, carries no contacts, has its
+       contacts' Metal1 in more than one piece, or that Metal1 carries another label than its
+       supply
+   * - ``aperture``
+     - the shield does not cover the cell, has other than one hole per cell, or the hole differs
+       from the described size, from a rectangle, or from the diode's centre, or leaves the diode
+   * - ``light path``
+     - metal or fill other than the shield overlaps the aperture, or a no-fill layer misses it
+
+Views
+-----
+
+``make`` writes, for each cell and tile, ``build/gds/<cell>.gds``, ``build/spice/<cell>.spice``
+(rendered from the templates in ``snopix/views/templates``) and ``build/lef/<cell>.lef``, an
+abstract with the cell's size, one PIN for each port on the metal that carries its label, and OBS
+over every other metal. The SPICE and LEF views are committed in ``views/``, and the sign-off run
+compares them with the freshly built ones. After a change to a generator, ``make views`` copies
+the built views over the committed ones.
+
+Make targets
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Does
+   * - ``make``
+     - creates ``.venv`` and builds every cell of ``cells/``
+   * - ``make test``
+     - pytest, ``snopix check`` on every built cell, the sign-off run, and the sweep
+   * - ``make sweep``
+     - builds the library's descriptions, the size cases of ``tests/cases/sweep`` (which must
+       build) and those of ``tests/cases/descriptions`` (which may be refused), checks them
+       with ``snopix check``, and runs DRC on all and LVS on those with devices
+   * - ``make bench``
+     - the median of five build times of each description and of the library
+   * - ``make views``
+     - copies the built SPICE and LEF views into ``views/``

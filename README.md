@@ -1,6 +1,6 @@
 # snopix
 
-snopix draws layout primitives on IHP SG13G2 with KLayout's Python module and builds the pulse-frequency-modulation pixel of the paper "Low-voltage operation of a CMOS image sensor based on pulse frequency modulation" from them. Each cell is described by a YAML file in `cells/`, from which `make` draws a GDS layout and renders a SPICE subcircuit, for the cell and for a 2x2 tile of it.
+snopix draws layout primitives on IHP SG13G2 with KLayout's Python module and builds the pulse-frequency-modulation pixel of the paper "Low-voltage operation of a CMOS image sensor based on pulse frequency modulation" from them. Each cell is described by a YAML file in `cells/`, from which `make` draws a GDS layout and writes a SPICE subcircuit and a LEF abstract, for the cell and for a 2x2 tile of it. The reference manual is `doc/manual.rst`.
 
 ## Fresh machine
 
@@ -31,8 +31,8 @@ It runs the kit's DRC deck, LVS, parasitic extraction and the project's benches 
 | `cells/` | one description for each cell |
 | `benches/` | ngspice decks of the own specification rows |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `views/` | committed SPICE views, compared with the built ones on every sign-off run |
+| `views/` | committed SPICE and LEF views, compared with the built ones on every sign-off run |
 | `tests/` | pytest tests and their cases |
 | `doc/` | datasheets, the design review table and reports |
 
-`make bench` prints the build time of each description (median of five builds) and of the whole library.
+`make test` also runs the project's own layout checks (`snopix check`) on every built cell, and a sweep of the generators over the size cases in `tests/cases`, judged by DRC and LVS. `make bench` prints the build time of each description (median of five builds) and of the whole library.
