@@ -119,8 +119,9 @@ row in ``signoff/pending`` until it is built.
        contacts along one edge outside it, and the kit's no-fill shapes (NoMetFiller and the
        nofill layer of each metal) over it. The layout check judges both.
      - ``photodiode`` draws the keep-out and the no-fill shapes, and ``snopix check`` judges
-       them (rule ``light path``) on the photodiode and its tile. The pixel and the array are
-       not built yet.
+       them (rule ``light path``) on the photodiode and its tile. The planted fault
+       ``no_fill_block`` leaves the no-fill shapes out and must be caught. The pixel and the
+       array are not built yet.
      - fixed for the photodiode, not built yet for the pixel and the array
    * - 11
      - The reset switch M1 alone breaks the leakage budget
