@@ -73,7 +73,7 @@ def draw_cell(layout, canvas, description):
     kind, pitch = description.kind, description.pitch_nm
     if kind == "tap_ring":
         inner = tuple(int(round(value * 1000)) for value in description.inner)
-        return tap_ring.layout(canvas, None, pitch, description.guard_ring, inner)
+        return tap_ring.layout(canvas, pitch, description.guard_ring, inner)
     if kind == "photodiode":
         return photodiode.layout(canvas, description, pitch)
     generator = GENERATORS[kind]

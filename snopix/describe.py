@@ -131,7 +131,7 @@ def check_device(source, key, device_type, block):
         raise DescriptionError(source, key, "must be a mapping with w, l and fingers")
     for name in block:
         if name not in DEVICE_KEYS:
-            raise DescriptionError(source, f"{key}.{name}", f"is not a device key (w, l, fingers)")
+            raise DescriptionError(source, f"{key}.{name}", "is not a device key (w, l, fingers)")
     for name in ("w", "l"):
         if name not in block:
             raise DescriptionError(source, f"{key}.{name}", "is missing")

@@ -1,6 +1,6 @@
 """Drawn devices: LV MOS strips with shared diffusion, substrate and well taps, and the dantenna."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from . import tech
 from .route import Canvas, contact, grid_x, half, nm, rule, snap_up, upper
@@ -46,7 +46,6 @@ class Strip:
     centre_y: int = 0
     left: int = 0
     right: int = 0
-    shapes: dict = field(default_factory=dict)
 
     @property
     def gates(self):
@@ -70,14 +69,6 @@ class Strip:
         """Tallest Activ of the strip: the widest channel or a contact pad."""
         return max([gate.width for gate in self.gates] + [pad_size()])
 
-    @property
-    def channel_bottom(self):
-        return self.centre_y - half(max(gate.width for gate in self.gates))
-
-    @property
-    def channel_top(self):
-        widest = max(gate.width for gate in self.gates)
-        return self.centre_y - half(widest) + widest
 
 
 def pad_size():
@@ -208,8 +199,6 @@ def draw_strip(canvas: Canvas, strip: Strip, centre_y):
         low = centre_y - half(gate.width)
         canvas.box("GatPoly", gate.left, low - cap, gate.right, low + gate.width + cap)
 
-    strip.shapes["bottom"] = centre_y - half(strip.height)
-    strip.shapes["top"] = strip.shapes["bottom"] + strip.height
     return strip
 
 

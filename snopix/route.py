@@ -160,9 +160,6 @@ def via_stack(canvas, bottom, top, x, y, horizontal=True):
         via(canvas, metal, x, y, horizontal)
 
 
-def on_grid(x, y):
-    return x % grid_x() == 0 and y % grid_y() == 0
-
 
 def fix_min_area(canvas, metal, area_rule, space_rule):
     """Grow every island of a metal that is under the minimum area, along x where there is

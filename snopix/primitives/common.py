@@ -1,6 +1,6 @@
 """Sizes and results shared by the primitive generators."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ..devices import Diffusion, Gate, place
 from ..route import LayoutError, nm

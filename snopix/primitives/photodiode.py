@@ -3,7 +3,6 @@
 from ..devices import dantenna
 from ..route import LayoutError, grid_x, grid_y, half, rule, upper, via_stack, wire
 from .common import Built
-from .rows import margin
 from .tap_ring import bands, draw_ring, pin_column
 
 PORTS = ["PD", "VSS"]

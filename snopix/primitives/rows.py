@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from ..devices import draw_strip, gate_to_row, pad_size, tap_row
-from ..route import LayoutError, grid_x, grid_y, half, poly_contact, rule, snap_up, upper, wire
+from ..route import LayoutError, grid_x, grid_y, half, poly_contact, rule, snap_up, upper
 
 
 
@@ -177,6 +177,3 @@ def link_gates(canvas, first, second, y, thickness=None):
     thickness = thickness or pad_size()
     canvas.box("GatPoly", first.left, y - half(thickness), second.right, y + thickness - half(thickness))
 
-
-def vertical_metal1(canvas, x, y1, y2):
-    wire(canvas, "Metal1", x, y1, x, y2)

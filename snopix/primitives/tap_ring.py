@@ -121,7 +121,7 @@ def pin_column(width):
     return snap_up(half(width) - half(grid_x()), grid_x())
 
 
-def layout(canvas, sizes, pitch, kind, inner):
+def layout(canvas, pitch, kind, inner):
     width, height = pitch
     need = 2 * clearance(kind)
     for side, size, room in (("width", inner[0], width), ("height", inner[1], height)):
