@@ -128,7 +128,8 @@ row in ``signoff/pending`` until it is built.
      - Holds. ``benches/study/m1_off_leakage.sp`` (ff, 85 C, VR 1.0 V, RSTB 1.2 V, plain
        ngspice 45 with the kit's models) gives 1.00 pA into PD at 0.35 V, 0.71 pA at 0.6 V
        and 0.21 pA at 1.0 V for W 0.15 um and L 1 um, and 1.23 pA, 0.93 pA and 0.21 pA for
-       L 0.5 um. Against +-0.3 pA and a 0.1 pA spread both rows fail on M1 alone, whatever
+       L 0.5 um. The 0.71 pA at 0.6 V agrees with the plan's own table of single-device
+       figures. Against +-0.3 pA and a 0.1 pA spread both rows fail on M1 alone, whatever
        follower is used. Rule for the pixel front end: the reset switch (device, well bias,
        off level) or a leakage compensation is chosen together with the follower, and both
        leakage rows must hold at ff_hot before the pixel is drawn.

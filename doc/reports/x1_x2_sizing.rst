@@ -239,6 +239,12 @@ X1, with the loop open at S. PF sits one source-gate voltage of M4 above PD.
      - 0.998
      - none
 
+The PD-referred threshold was checked at one point by a second simulation that composes the
+pieces: at tt ``benches/study/follower_bias.sp`` with PD held at 0.568 V gives a source-gate
+voltage of 0.388 V on M4, so PF sits at 0.956 V, against X1's own v_high of 0.957 V from
+``schmitt_levels``. The two agree within 1 mV with the 0.568 V of the joined sweep (plain ngspice
+45, mos_tt, 27 C).
+
 PF never falls below X1's v_low, because PF at PD = 0 V is 0.38 V to 0.53 V
 while v_low is 0.23 V to 0.33 V. The pixel as planned therefore has no V- and
 would hold PD near ground after the first discharge. At ff, -20 C the upward
