@@ -1,4 +1,4 @@
-"""Build a described cell and its 2x2 tile into GDS and SPICE views."""
+"""Build a described cell and its 2x2 tile into GDS, SPICE and LEF views."""
 
 import re
 from dataclasses import dataclass
@@ -10,7 +10,6 @@ from . import describe, tech
 from .describe import DescriptionError
 from .primitives import photodiode, schmitt, starved_inverter, tap_ring
 from .primitives.common import Built
-
 from .route import Canvas, LayoutError, finish, half, upper, via, wire
 from .views import lef, spice
 
