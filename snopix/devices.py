@@ -207,9 +207,9 @@ def gate_to_row(canvas, gate: Gate, strip: Strip, y):
     low = strip.centre_y - half(gate.width) - rule("Gat_c")
     high = strip.centre_y + gate.width - half(gate.width) + rule("Gat_c")
     if y > high:
-        canvas.box("GatPoly", gate.left, high - 1, gate.right, y)
+        canvas.box("GatPoly", gate.left, high, gate.right, y)
     elif y < low:
-        canvas.box("GatPoly", gate.left, y, gate.right, low + 1)
+        canvas.box("GatPoly", gate.left, y, gate.right, low)
 
 
 def tap_row(canvas, kind, left, right, bottom):

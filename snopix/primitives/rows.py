@@ -122,14 +122,20 @@ def draw_frame(canvas, rows: Rows, n_strips, p_strips):
         for item in strip.contacts:
             half_size = half(rule("Cnt_a"))
             if item.net == "VSS":
-                canvas.box("Metal1", item.x - half_size, rows.vss_top - 1, item.x + half_size, item.bottom + 1)
+                canvas.box("Metal1", item.x - half_size, rows.vss_top, item.x + half_size, item.bottom)
             elif item.net == "VDD":
-                canvas.box("Metal1", item.x - half_size, item.top - 1, item.x + half_size, rows.vdd_bottom + 1)
+                canvas.box("Metal1", item.x - half_size, item.top, item.x + half_size, rows.vdd_bottom)
 
     # supply pins on the rails, on the grid
     x = snap_up(half(width) - half(grid_x()), grid_x())
     canvas.pin("VSS", "Metal1", x, grid_y())
     canvas.pin("VDD", "Metal1", x, height - grid_y())
+
+
+def landing_clearance():
+    """Distance from a poly contact's Metal1 landing centre to the centre of a minimum
+    Metal1 wire beside it."""
+    return half(rule("Cnt_a") + 2 * rule("M1_c1")) + rule("M1_b") + half(rule("M1_a"))
 
 
 def gate_contact(canvas, gate, strip, y, avoid=(), landing=None):

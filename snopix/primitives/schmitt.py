@@ -7,7 +7,7 @@ PMOS side: VDD - MPS (VBP) - MP1 (IN) - y - MP2 (IN) - OUT, feedback MP3 from y 
 from ..devices import Diffusion, Gate, Strip, gate_to_row, place
 from ..route import grid_x, half, poly_contact, rule, snap_up, via, wire
 from .common import Built, LayoutError, align, fingers_strip, nm_size, single
-from .rows import draw_frame, gate_contact, link_gates, margin, plan_rows, well_margin
+from .rows import draw_frame, gate_contact, landing_clearance, link_gates, margin, plan_rows, well_margin
 
 PORTS = ["IN", "OUT", "VBN", "VBP", "VDD", "VSS"]
 DEVICES = {
@@ -74,12 +74,6 @@ def layout(canvas, sizes, pitch):
     rows = plan_rows(width, height, n_strips, p_strips)
     draw_frame(canvas, rows, n_strips, p_strips)
 
-    # the N feedback device's VDD drain and the P feedback device's VSS drain
-    for item in n_feedback.diffusion("VDD"):
-        canvas.box("Metal1", item.x - 80, item.top - 1, item.x + 80, rows.vdd_bottom + 1)
-    for item in p_feedback.diffusion("VSS"):
-        canvas.box("Metal1", item.x - 80, rows.vss_top - 1, item.x + 80, item.bottom + 1)
-
     # starving gates
     mns, mps = n_main.gate("MNS"), p_main.gate("MPS")
     gate_contact(canvas, mns, n_main, rows.n_contacts)
@@ -132,7 +126,7 @@ def link(canvas, diffusions, low):
 
 def input_column(first, second, out_column):
     """A grid column on the input bridge whose landing clears the output wire."""
-    clearance = half(rule("Cnt_a") + 2 * rule("M1_c1")) + rule("M1_b") + half(rule("M1_a"))
+    clearance = landing_clearance()
     step = grid_x()
     candidates = [x for x in range(snap_up(first.left, step), second.right + 1, step)
                   if abs(x - out_column) >= clearance]

@@ -3,7 +3,7 @@
 from ..devices import Diffusion, Gate, Strip, gate_to_row, pad_size, place
 from ..route import grid_x, half, poly_contact, rule, snap_up, wire
 from .common import Built, LayoutError, nm_size, single
-from .rows import draw_frame, gate_contact, margin, plan_rows, well_margin
+from .rows import draw_frame, gate_contact, landing_clearance, margin, plan_rows, well_margin
 
 PORTS = ["IN", "OUT", "VBP", "VDD", "VSS"]
 DEVICES = {
@@ -48,7 +48,7 @@ def layout(canvas, sizes, pitch):
         raise LayoutError("the input gates or the drains of the starved inverter do not line up")
 
     # the input is contacted right of the output column, so a short gate still fits
-    clearance = half(rule("Cnt_a") + 2 * rule("M1_c1")) + rule("M1_b") + half(rule("M1_a"))
+    clearance = landing_clearance()
     in_x = snap_up(out_x + clearance, grid_x())
 
     width, height = pitch

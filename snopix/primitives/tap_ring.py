@@ -160,9 +160,9 @@ def wrap(canvas, core, kind, pitch, core_rows):
             wire(canvas, "Metal1", x, rail_y, x, ring_y)
             # n-well of the core joined to the ring's n-well over the core's well rows
             well = band.implant[1]
-            canvas.box("NWell", well - 1, dy + core_rows.nwell_bottom, dx + 1, height - well + 1)
-            canvas.box("NWell", dx + core_width - 1, dy + core_rows.nwell_bottom, width - well + 1, height - well + 1)
-            canvas.box("NWell", dx - 1, dy + core_height - 1, dx + core_width + 1, height - well + 1)
+            canvas.box("NWell", well, dy + core_rows.nwell_bottom, dx, height - well)
+            canvas.box("NWell", dx + core_width, dy + core_rows.nwell_bottom, width - well, height - well)
+            canvas.box("NWell", dx, dy + core_height, dx + core_width, height - well)
 
     for net, places in core.pins.items():
         metal, x, y = places[0]
