@@ -18,6 +18,7 @@ $(VENV)/installed: pyproject.toml
 
 cells: $(VENV)/installed
 	$(SNOPIX) build --out build $(DESCRIPTIONS)
+	$(BIN)/python -m snopix.cards --out build/models/dantenna_no_breakdown.lib
 
 test: pytest check signoff sweep
 

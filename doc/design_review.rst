@@ -135,3 +135,118 @@ row in ``signoff/pending`` until it is built.
        leakage rows must hold at ff_hot before the pixel is drawn.
      - Later part: ``pd_leak`` with ``pd_leak_range`` and ``pd_leak_spread``. Not built yet.
      - still open, listed
+
+Findings of the revised plan's review
+-------------------------------------
+
+The pixel's front end was redesigned after the first sizing, and the revised plan was read twice
+more, once for the area-reserve design and once for the compact front end. Their findings are
+numbered from 12. The photodiode card (finding 14) rests on the study "Dark current of the
+dantenna card", which found the same current for every diode area from 0.01 um2 to 100 um2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case and fix
+     - Covered by
+   * - 12
+     - The follower and the eight-transistor Schmitt trigger give no V- at PD
+     - high
+     - The follower's output at PD = 0 V lies above the trigger's low threshold at every corner,
+       so PD is held near ground after the first discharge. X1 becomes a comparator with
+       hysteresis against an external VTH.
+     - Later part: ``comparator_dc`` at five corners and the crossings, ``f_20pa_standin``. Not
+       built yet. The report on the sizing of X1 and X2 (section Limitations) shows the case on
+       the first front end.
+   * - 13
+     - A PMOS reset switch charges PD past the bottom of the range
+     - high
+     - At ff and 85 C a PMOS M1 puts 1.0 pA into PD at 0.35 V. M1 becomes the paper's NMOS with
+       its drain at VR, as two devices in series.
+     - Later part: ``pd_leak`` with ``pd_leak_charge``, ``linear_range_standin``. Not built yet.
+       Case 11 above holds the single-device figures.
+   * - 14
+     - The PDK's photodiode card adds an area-independent dark current
+     - high
+     - ngspice 45 takes the darea card's IBV unscaled, so D1 draws tens to hundreds of pA at any
+       reverse bias beyond about 0.1 V. ``f_20pa`` and ``linear_range`` stay pending on that
+       card, and locked stand-in rows run the same benches on a derived card through command
+       benches. The sign-off configuration loads no model file of the project's own.
+     - ``photodiode_leak`` (PDK's card, stretch row) and ``photodiode_leak_standin`` (derived
+       card, at most 0.1 pA) at the five corners in ``signoff run signoff/pfm.toml``; the
+       photodiode datasheet gives both with their run. ``tests/test_photodiode_leak.py`` holds the
+       PDK-card figure at 0.3 V and 27 C to IBV exp(-(BV - V)/(NBV kT/q)) within 1 % and the
+       derived-card figure to the hand sum of the junction currents within 2 %.
+       ``tests/test_cards.py`` and ``tests/test_standin.py`` cover the card generator and the
+       stand-in runner. The stand-in rows of the pixel are not built yet.
+   * - 15
+     - GMIN and the tolerances swamp pA figures
+     - high
+     - The default GMIN of 1e-12 S adds 3 pA at 1 V across the card's three diodes, and the
+       default charge tolerance let a reset edge overshoot VR by 0.2 V. ``[spice] options`` sets
+       ``gmin=1e-15 abstol=1e-15 method=gear reltol=1e-4 chgtol=1e-17 trtol=1``.
+     - ``photodiode_leak_standin`` below 0.1 pA at the five corners.
+       ``tests/test_photodiode_leak.py`` shows the same bench at 1.8 pA with the default GMIN
+       and at the hand value plus 3 x 1e-15 S x V with the setting. The step-halving check of
+       ``pixel_rate`` is not built yet. The existing transient ``starved_delay`` and the DC bench
+       ``schmitt_levels`` pass with the new options.
+   * - 16
+     - ``array_count`` alone overruns the CI limit
+     - high
+     - One 32-period window of the array took 532 s of CPU at tt. The bench runs one deck per
+       corner with the selected row rotated (finding 21).
+     - Later part: the CI time of the array. Not built yet.
+   * - 17
+     - The area estimate leaves out the boundary ring and the wells
+     - medium
+     - A shared p-tap ring alone costs about 5.9 um2 of a 10 um pixel. A bottom-up estimate from
+       the PDK's rules comes before the layout, on the sizes that the schematic benches prove.
+     - Later part: ``pixel_area`` on the layout. Not built yet.
+   * - 18
+     - ``tool:`` rows block every release
+     - medium
+     - Only rows with three recorded attempts, named in ``out_of_reach``, may stand at a release.
+     - Later part: the attempt records in ``doc/attempts/`` (``brief:attempts``). Not built yet.
+   * - 19
+     - The area reserve does not fit either
+     - high
+     - The reserve design needed 119 um2 with routing. The compact front end (pair in the VDD
+       well, 200 nA tail, 15 transistors, single ties, a shared n-well band) fits 9.60 um x 7.27
+       um of the 9.60 um x 9.66 um frame.
+     - Later part: ``pixel_area`` and the schematic benches on the compact sizes. Not built yet.
+   * - 20
+     - A symmetric leakage budget fails on a harmless current
+     - medium
+     - A current out of PD only adds to the photocurrent. The budget is split into at most
+       0.3 pA into PD and at most 0.5 pA out of it.
+     - Later part: ``pd_leak`` with ``pd_leak_charge`` and ``pd_leak_discharge``. Not built yet.
+   * - 21
+     - ``array_count`` still does not fit CI
+     - high
+     - One deck per row at five corners is 88.7 min on 2 cores. One deck per corner, with the
+       selected row rotated over the corners, judges every row and every corner once.
+     - Later part: the CI time of the array. Not built yet.
+   * - 22
+     - The PMOS end caps are missing from the floorplan
+     - medium
+     - The PMOS gate end cap reaches past the shared edge, so mirrored neighbours merge their
+       gates. Only the n-well and the supply rail may reach that edge.
+     - Later part: ``pitch`` of ``snopix check`` and DRC of the mirrored pixel tile. Not built yet.
+   * - 23
+     - The keep-out covered the whole diode, so its cathode could not be contacted
+     - medium
+     - The keep-out is the aperture plus 0.5 um on each side, with D1's contacts in one row
+       outside it.
+     - The ``light path`` rule of ``snopix check`` on the photodiode and its tile, with the
+       planted fault ``no_fill_block``. The pixel is not built yet.
+   * - 24
+     - The floorplan had no room for the doubled photodiode
+     - medium
+     - A doubled D1 overlapped the reset pair. The reset pair moves beside the output pair, and
+       the doubled description is a case that must build clean through DRC and LVS.
+     - Later part: the ``double_pd_area`` fault and the doubled description in the sweep. Not
+       built yet.

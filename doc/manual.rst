@@ -108,6 +108,67 @@ tape-out keeps out of the light path.
    * - VDD
      - the n-tap ring, with a ``double`` ring only
 
+Photodiode card and simulator settings
+--------------------------------------
+
+ngspice 45 evaluates the PDK's darea card with IS scaled by the diode's area but IBV unscaled, so
+the breakdown knee that it matches lies below zero bias, and every dantenna draws the card's
+breakdown current at any reverse bias beyond 3 N kT/q. At 0.6 V that is tens of pA at 27 C and
+hundreds of pA at 85 C, for any diode size. The locked rows are judged on the PDK's cards all the
+same. Rows that this current defeats stay in ``signoff/pending`` with reasons that start with
+``tool:``, and stand-in rows run the same decks on a derived card.
+
+``make`` writes the derived card with
+
+::
+
+   python -m snopix.cards --out build/models/dantenna_no_breakdown.lib [--source FILE]
+
+It copies the PDK's ``libs.tech/ngspice/models/diodes.lib`` with bv, ibv, nbv and tcv removed from
+the darea card only, and adds a first comment line that names the generator and the source.
+dperim and dcorner keep their parameters. The generator exits with 1 and a message naming the file
+when the source is missing or unreadable, holds no darea card or two of them, gives darea's
+breakdown under another name (vb, ib and their kin), gives one of the four twice or lacks one.
+
+A stand-in bench is a signoff command bench with ``cell`` set, whose command is
+
+::
+
+   .venv/bin/python benches/standin.py DECK [--card FILE] [--post COMMAND]
+
+It writes ``run.sp`` in ``$SIGNOFF_DIR`` from the deck's title line, the lines of
+``$SIGNOFF_HEADER`` with its one ``cornerDIO.lib`` line replaced by an include of the derived
+card, an include of ``$SIGNOFF_NETLIST`` and the rest of the deck, and runs ngspice on it in that
+folder with the PDK's ``.spiceinit`` and one thread. The ``name = number`` lines that ngspice
+prints are passed on as printed. ``--post`` runs a command in the project's root afterwards and
+passes on its figures too. The runner exits with 1, printing no figure, when the header has no
+``cornerDIO.lib`` line or more than one, when an environment variable, the card, the netlist or
+the deck is missing, when the deck has no title or ``.end`` line or loads models or cells of its
+own, when ngspice exits non-zero or its log holds an error, a failed measurement, ``timestep too
+small`` or a singular matrix, and when a printed value is not a finite number. Its log is
+``run.log`` in the run folder.
+
+Picoampere figures need three simulator settings, which ``[spice] options`` of
+``signoff/pfm.toml`` applies to every simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Reason
+   * - ``gmin=1e-15``
+     - ngspice puts GMIN across every native diode. The default of 1e-12 S on the dantenna's
+       three diodes is 3 pA at 1 V, more than the own row of 0.1 pA. With 1e-15 S it is 3 fA.
+   * - ``abstol=1e-15``
+     - Branch currents converge only to ABSTOL, whose default is 1 pA.
+   * - ``method=gear reltol=1e-4 chgtol=1e-17 trtol=1``
+     - With the default charge tolerance a reset edge was taken in steps of about 100 ns and PD
+       overshot VR by 0.2 V in the front-end study, where a tenfold smaller step ceiling then
+       moved f by less than 0.01 %.
+
+DC sweeps on the PDK's card start above 0.1 V, because points a few mV above its breakdown knee
+(66 mV to 93 mV) do not converge.
+
 Layout checks
 -------------
 

@@ -61,6 +61,16 @@ LIMITATIONS = {
         "on the sizing of X1 and X2 (section Limitations), and the pixel's front end is to be "
         "redesigned before the pixel is drawn."
     ),
+    "photodiode": (
+        "The leakage rows are simulated on two cards. ``photodiode_leak`` uses the PDK's dantenna card, "
+        "which ngspice 45 evaluates with its breakdown current taken unscaled by area, so D1 draws tens "
+        "to hundreds of pA at any reverse bias beyond about 0.1 V, whatever its size. That row is "
+        "printed as a stretch row. ``photodiode_leak_standin`` uses a copy of the card without the "
+        "breakdown parameters of darea, written by ``make`` from the PDK's file, and is bound at 0.1 pA. "
+        "On that card the figure is mostly the simulator's gmin of 1e-15 S across each of the three "
+        "diodes of the dantenna, and the junction's own current is in the aA range. The fA level of D1's "
+        "own leakage therefore holds on the derived card only."
+    ),
 }
 
 # figures without a limit that the datasheet also shows: bench, figure, unit
@@ -68,7 +78,11 @@ FIGURES = {
     "schmitt": [("schmitt_levels", "v_low", "V", "run.log"), ("schmitt_levels", "v_high", "V", "run.log")],
     "starved_inverter": [],
     "photodiode": [("photodiode_cap", "c_hand_ff", "fF", "post.log"),
-                   ("photodiode_cap", "c_wiring_ff", "fF", "post.log")],
+                   ("photodiode_cap", "c_wiring_ff", "fF", "post.log"),
+                   ("photodiode_leak", "ileak_03_pa", "pA", "run.log"),
+                   ("photodiode_leak", "ileak_10_pa", "pA", "run.log"),
+                   ("photodiode_leak_standin", "ileak_03_pa", "pA", "run.log"),
+                   ("photodiode_leak_standin", "ileak_10_pa", "pA", "run.log")],
 }
 
 DEVICE_NAMES = {
@@ -134,7 +148,7 @@ def read_figures(run_folder, figures):
             if not match:
                 raise DatasheetError(f"{log} prints no {name}")
             try:
-                values[(name, corner)] = float(match.group(1))
+                values[(f"{bench}.{name}", corner)] = float(match.group(1))
             except ValueError:
                 raise DatasheetError(f"{log}: '{match.group(1)}' of {name} is not a number") from None
     return values
@@ -169,7 +183,7 @@ def render(description, rows, values, run):
                  for corner in CORNERS]
         measured.append([row["name"], row.get("unit", "")] + cells + [" and ".join(limit) or "none"])
     for bench, name, unit, _ in FIGURES[kind]:
-        cells = [f"{values[(name, corner)]:.4g}" for corner in CORNERS]
+        cells = [f"{values[(f'{bench}.{name}', corner)]:.4g}" for corner in CORNERS]
         measured.append([f"{bench}.{name}", unit] + cells + ["none"])
     lines += ["Measured", "--------", "",
               f"Figures on the extracted layout, from ``{run['command']}`` (signoff {run['version']}), "

@@ -61,8 +61,20 @@ def test_figures_from_the_run_logs(tmp_path):
     write_logs(tmp_path, lambda corner: "v_low               =  2.5e-01\nv_high = 0.95\n")
     figures = [("schmitt_levels", "v_low", "V", "run.log"), ("schmitt_levels", "v_high", "V", "run.log")]
     values = datasheet.read_figures(tmp_path, figures)
-    assert values[("v_low", "tt")] == 0.25
-    assert values[("v_high", "ff_cold")] == 0.95
+    assert values[("schmitt_levels.v_low", "tt")] == 0.25
+    assert values[("schmitt_levels.v_high", "ff_cold")] == 0.95
+
+
+def test_same_figure_of_two_benches(tmp_path):
+    for bench, value in (("photodiode_leak", "55.9"), ("photodiode_leak_standin", "0.0018")):
+        for corner in CORNERS:
+            log = tmp_path / "spec" / bench / corner / "run.log"
+            log.parent.mkdir(parents=True)
+            log.write_text(f"ileak_06_pa = {value}\n")
+    for order in (["photodiode_leak", "photodiode_leak_standin"], ["photodiode_leak_standin", "photodiode_leak"]):
+        values = datasheet.read_figures(tmp_path, [(bench, "ileak_06_pa", "pA", "run.log") for bench in order])
+        assert values[("photodiode_leak.ileak_06_pa", "tt")] == 55.9
+        assert values[("photodiode_leak_standin.ileak_06_pa", "ff_hot")] == 0.0018
 
 
 def test_a_log_without_the_figure_fails(tmp_path):

@@ -1,0 +1,3 @@
+* two darea cards
+.MODEL darea D (tnom=27 is=2E-019 bv=11.6 ibv=3.5E-007 tcv=0.001 nbv=49)
+.MODEL darea D (tnom=27 is=3E-019 bv=11.6 ibv=3.5E-007 tcv=0.001 nbv=49)
