@@ -67,9 +67,9 @@ LIMITATIONS = {
         "to hundreds of pA at any reverse bias beyond about 0.1 V, whatever its size. That row is "
         "printed as a stretch row. ``photodiode_leak_standin`` uses a copy of the card without the "
         "breakdown parameters of darea, written by ``make`` from the PDK's file, and is bound at 0.1 pA. "
-        "On that card the figure is mostly the simulator's gmin of 1e-15 S across each of the three "
-        "diodes of the dantenna, and the junction's own current is in the aA range. The fA level of D1's "
-        "own leakage therefore holds on the derived card only."
+        "On that card the figure at 27 C and below is mostly the simulator's gmin of 1e-15 S across each "
+        "of the three diodes of the dantenna, and the junction's own current is a few aA at 27 C and a "
+        "few fA at 85 C. The fA level of D1's own leakage therefore holds on the derived card only."
     ),
 }
 
@@ -181,7 +181,10 @@ def render(description, rows, values, run):
             limit.append(f"<= {row['max']:g}")
         cells = [f"{values[(row['name'], corner)]:.4g}" if (row["name"], corner) in values else "not run"
                  for corner in CORNERS]
-        measured.append([row["name"], row.get("unit", "")] + cells + [" and ".join(limit) or "none"])
+        bound = " and ".join(limit) or "none"
+        if row.get("stretch"):
+            bound += " (stretch)"
+        measured.append([row["name"], row.get("unit", "")] + cells + [bound])
     for bench, name, unit, _ in FIGURES[kind]:
         cells = [f"{values[(f'{bench}.{name}', corner)]:.4g}" for corner in CORNERS]
         measured.append([f"{bench}.{name}", unit] + cells + ["none"])
