@@ -4,6 +4,7 @@ BIN := $(VENV)/bin
 # run the package from this folder, which a copy of the project (a planted fault) needs too
 SNOPIX := $(BIN)/python -m snopix.cli
 DESCRIPTIONS := $(wildcard cells/*.yaml)
+SCHEMATICS := $(wildcard xschem/*.sch)
 export PDK ?= ihp-sg13g2
 
 .PHONY: all cells test pytest signoff sweep bench views check clean
@@ -19,6 +20,7 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(SNOPIX) build --out build $(DESCRIPTIONS)
 	$(BIN)/python -m snopix.cards --out build/models/dantenna_no_breakdown.lib
+	$(BIN)/python -m snopix.schematic --out build/spice $(SCHEMATICS)
 
 test: pytest check signoff sweep
 

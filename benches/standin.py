@@ -133,19 +133,23 @@ def run(arguments):
         raise StandinError(f"ngspice: {bad[0]} (see {folder / 'run.log'})")
 
     printed = figures(result.stdout)
-    if not printed:
-        raise StandinError(f"the deck printed no figure; see {folder / 'run.log'}")
-    for name, text in printed:
-        print(f"{name} = {text}")
-
+    messages = []
     if arguments.post:
         post = subprocess.run(arguments.post, shell=True, env=simulator, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, errors="replace")
         (folder / "post.log").write_text(post.stdout, encoding="utf-8")
         if post.returncode != 0:
             raise StandinError(f"post command exited with {post.returncode}; see {folder / 'post.log'}")
-        for name, text in figures(post.stdout):
-            print(f"{name} = {text}")
+        printed += figures(post.stdout)
+        messages = [line for line in post.stdout.splitlines() if line.strip() and not FIGURE.match(line)]
+
+    # a post script that withholds its figure says why, and that line goes out with the others
+    for line in messages:
+        print(line)
+    if not printed and not messages:
+        raise StandinError(f"the deck printed no figure; see {folder / 'run.log'}")
+    for name, text in printed:
+        print(f"{name} = {text}")
 
 
 def main(argv=None):

@@ -169,6 +169,197 @@ Picoampere figures need three simulator settings, which ``[spice] options`` of
 DC sweeps on the PDK's card start above 0.1 V, because points a few mV above its breakdown knee
 (66 mV to 93 mV) do not converge.
 
+PFM pixel
+---------
+
+The pixel integrates the photocurrent on D1 and resets it whenever PD falls to the comparator's
+lower threshold V-. D1 (a dantenna of 4.075 um x 4.075 um) is reset to VR through two NMOS in
+series, M1A and M1B, whose gates are driven by RST. The comparator X1 compares PD with the
+external threshold VTH. Its PMOS pair sits in the VDD n-well and is fed from a 200 nA tail, its
+NMOS diode loads carry cross-coupled devices of three times their width, and its output NMOS MO
+pulls REL low as soon as the latch flips. The starved PMOS MS (about 17 nA from VBP) pulls REL
+back up slowly once PD has passed V+, which sets the reset time. The inverter MP3, MN3 turns REL
+into RST, and M2 with the row select M3 pulls the open-drain column line low during each reset.
+The inverter switches well below VDD/2, so RST rises only once the latch has flipped and MO
+pulls REL most of the way down. With an inverter of the usual ratio, REL began to fall while the
+latch was still regenerating at ff and 85 C, M1 lifted PD past V+ before REL was low, and the
+reset stopped short (at 0.39 V in one mismatch sample in 50, which then ran at 14 kHz).
+
+The bias cell ``pfm_bias`` takes IREF out of VBP through a diode-connected PMOS and mirrors it
+into a diode-connected NMOS for VBN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - PD
+     - inout
+     - cathode of D1, brought out for the benches
+   * - VR
+     - input
+     - reset level, ``vdd/2``
+   * - VTH
+     - input
+     - comparator threshold, ``vdd/4``
+   * - VBP
+     - input
+     - bias from ``pfm_bias``
+   * - ROW
+     - input
+     - row select, active high
+   * - COL
+     - output
+     - open drain, pulled up in the column
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Type
+     - W x L (um), fingers
+     - Connection
+   * - comparator
+     - MT
+     - pmos
+     - 0.30 x 0.5
+     - tail from VBP
+   * - comparator
+     - MI, MR
+     - pmos
+     - 0.15 x 1.0 each
+     - pair, gates IN (PD) and REF (VTH), bulk VDD
+   * - comparator
+     - MDA, MDB
+     - nmos
+     - 0.30 x 1.75 each
+     - diode loads on nodes A and B
+   * - comparator
+     - MXA, MXB
+     - nmos
+     - 0.90 x 1.75, 3 fingers each
+     - cross-coupled loads
+   * - comparator
+     - MO
+     - nmos
+     - 0.30 x 1.5
+     - gate A, pulls OUT (REL) low
+   * - comparator
+     - MS
+     - pmos
+     - 0.15 x 3.0
+     - starved pull-up of OUT from VBP
+   * - pfm_pixel
+     - M1A, M1B
+     - nmos
+     - 0.15 x 0.13 each
+     - reset pair, VR to MID to PD
+   * - pfm_pixel
+     - MP3, MN3
+     - pmos, nmos
+     - 0.15 x 0.13, 0.90 x 0.13
+     - inverter, REL to RST, switching well below VDD/2
+   * - pfm_pixel
+     - M2, M3
+     - nmos
+     - 0.30 x 0.13 each
+     - pull-down of COL through the row select
+   * - pfm_bias
+     - MBP, MBC, MBN
+     - pmos, pmos, nmos
+     - 0.30 x 1.0 each
+     - VBP reference, mirror, VBN reference
+
+The three cells are drawn in xschem (``xschem/``) with the PDK's device symbols. ``make`` netlists
+them with
+
+::
+
+   python -m snopix.schematic --out build/spice xschem/*.sch
+
+which runs xschem without a display in a folder and HOME of its own, writes each cell as a
+``.subckt`` with the port order of its symbol, and drops the comment lines that carry an
+absolute path (``sch_path`` and the like), so that the netlist does not depend on where the
+project lies. It exits with 1 when xschem is missing or prints anything beyond its start-up
+lines, because xschem exits with 0 after a missing symbol. The netlists are committed in
+``views/spice`` and compared on every sign-off run. Until the layouts exist, the sign-off holds
+the pixel's rows to these schematics.
+
+The pixel's benches instantiate ``pfm_pixel`` with ``pfm_bias``, fed from ``{vdd}`` with VR and
+VTH set from it, an ideal IREF of 100 nA out of VBP and an ideal photocurrent from PD to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Card
+     - Stimulus
+     - Figures
+   * - ``comparator_dc``
+     - PDK
+     - PD swept down from VR + 0.05 V and back up in steps of 0.5 mV (at 1.2 V), loop open
+     - ``v_low``, ``v_high``, ``hysteresis_mv``, ``threshold_offset_v`` (V- less VTH),
+       ``reset_margin`` (VR less V+)
+   * - ``pd_leak``
+     - derived
+     - PD swept down from VR in the dark with the latch idle, post script ``benches/pd_leak.py``
+     - ``icharge_pa``, ``idischarge_pa``, ``ileak_spread_pa`` from the currents at V- + 5 mV,
+       mid-swing and VR - 0.01 V
+   * - ``pixel_rate``, ``pixel_rate_standin``
+     - PDK, derived
+     - 20 pA, PD starting at VR, post script ``benches/pulse_rate.py``
+     - ``f_khz``, 4 over the time from the first to the fifth rising edge of RST
+   * - ``pixel_supply``
+     - PDK
+     - 50 pA, separate sources for the pixel's VDD, VR and the bias cell
+     - ``idd_ua`` (all three), ``ivdd_na``, ``ivr_na``, ``ibias_na``, averaged from the first to
+       the fifth reset
+
+Every transient stops at the fifth rising edge of RST, which a digital counter in the bench
+(XSPICE bridges and toggle flip-flops) marks for one ``stop`` command. A run resumed after a stop
+hit ``Timestep too small`` on D1 in two of 400 mismatch samples, so the bench stops only once.
+The time limit of each run is ten periods predicted from 16 fF, a swing of 0.35 V and the
+photocurrent, so that a rate down to half the predicted one is still measured. A run that ends
+with fewer than five resets prints ``pixel_rate: N resets within the window, 5 needed; no
+figure`` and no figure, and its row fails for want of one.
+
+The own rows of the pixel are written in ``signoff/pfm.toml``. The rows at 0.6 V are stretch rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``reset_margin``
+     - ``comparator_dc.reset_margin``
+     - at least 0.15 V (stretch at 0.6 V)
+   * - ``threshold_offset``
+     - ``comparator_dc.threshold_offset_v``
+     - -0.08 V to 0 V (stretch at 0.6 V)
+   * - ``hysteresis``
+     - ``comparator_dc.hysteresis_mv``
+     - at least 20 mV (stretch at 0.6 V)
+   * - ``pd_leak_charge``
+     - ``pd_leak.icharge_pa``
+     - at most 0.3 pA into PD
+   * - ``pd_leak_discharge``
+     - ``pd_leak.idischarge_pa``
+     - at most 0.5 pA out of PD
+   * - ``pd_leak_spread``
+     - ``pd_leak.ileak_spread_pa``
+     - stretch, goal 0.1 pA
+
+The floorplan of the pixel is planned and checked by ``python -m snopix.floorplan``, which
+places the blocks as the library's device generators draw them in the frame of 20 x 23 tracks
+and checks their spacing, the shared n-well edge, the light-path keep-out, the tie distances and
+the room for a doubled D1. The report "Floorplan of the PFM pixel" gives its figures.
+
 Layout checks
 -------------
 

@@ -34,13 +34,13 @@ def header(diode_lines=1, temp=27):
     return "\n".join(lines) + "\n"
 
 
-def run(tmp_path, deck, header_text=None, arguments=(), drop=()):
+def run(tmp_path, deck, header_text=None, arguments=(), drop=(), netlist=NETLIST):
     (tmp_path / "header.spice").write_text(header() if header_text is None else header_text)
     if deck is not None:
         (tmp_path / "deck.sp").write_text(deck)
     environment = dict(os.environ,
                        SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(NETLIST),
+                       SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(tmp_path / "run"))
     for name in drop:
         environment.pop(name)

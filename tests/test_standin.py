@@ -135,3 +135,18 @@ def test_post(tmp_path):
 def test_post_failure(tmp_path):
     result = run(tmp_path, arguments=["--post", "echo range_db = 42.5; exit 3"])
     assert result.returncode == 1 and "post command exited with 3" in result.stderr
+
+
+def test_figure_from_post_alone(tmp_path):
+    deck = LEAK.replace("print ileak", "echo done")
+    result = run(tmp_path, deck=deck, arguments=["--post", "echo f_khz = 3.9995"])
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "f_khz = 3.9995\n"
+
+
+def test_post_withholds_its_figure(tmp_path):
+    deck = LEAK.replace("print ileak", "echo done")
+    message = "pixel_rate: 4 resets within the window, 5 needed; no figure"
+    result = run(tmp_path, deck=deck, arguments=["--post", f"echo '{message}'"])
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == message + "\n"

@@ -1,0 +1,40 @@
+import pytest
+
+from standin_run import ROOT, figures, header, run
+
+# mismatch sample 51 at ff and 85 C, with the instance order of the xschem netlist: with the
+# inverter of the compact study (MP3 0.30 um, MN3 0.15 um) REL fell only half way before the latch
+# had flipped, M1 lifted PD past V+ and the reset stopped at 0.39 V, so f at 20 pA came out near
+# 14 kHz; a lower inverter threshold makes RST wait for the latch
+SAMPLE = 51
+EARLIER_INVERTER = {
+    "XMP3 RST REL VDD VDD sg13_lv_pmos w=0.15u": "XMP3 RST REL VDD VDD sg13_lv_pmos w=0.3u",
+    "XMN3 RST REL VSS VSS sg13_lv_nmos w=0.9u": "XMN3 RST REL VSS VSS sg13_lv_nmos w=0.15u",
+}
+
+
+def rate(tmp_path, cells):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    text = (header(temp=85).replace("mos_tt", "mos_ff_mismatch").replace("seed=1 ", f"seed={SAMPLE} "))
+    post = f"{ROOT / '.venv' / 'bin' / 'python'} {ROOT / 'benches' / 'pulse_rate.py'} rst.dat"
+    result = run(tmp_path, deck=(ROOT / "benches" / "pixel_rate.sp").read_text(), header_text=text,
+                 netlist=netlist, arguments=["--post", post])
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)["f_khz"]
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return "".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text() for cell in ("pfm_pixel", "pfm_bias"))
+
+
+def test_sample_resets_fully(tmp_path, cells):
+    assert 3.0 <= rate(tmp_path, cells) <= 5.0
+
+
+def test_earlier_inverter_fails_the_same_sample(tmp_path, cells):
+    for new, old in EARLIER_INVERTER.items():
+        assert new in cells
+        cells = cells.replace(new, old)
+    assert rate(tmp_path, cells) > 5.0
