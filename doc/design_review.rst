@@ -24,17 +24,21 @@ Findings of the first review
        window near 4.6 pA and leaves no room for the mismatch row. The fix is a PMOS source
        follower (M4) as the only gate on PD, with the net PD current budgeted at +-0.3 pA and
        a spread of at most 0.1 pA over the swing.
-     - Later part: the pixel front end (``pd_leak`` with the own rows ``pd_leak_range`` and
-       ``pd_leak_spread``, ``pixel_sweep``, ``f_20pa_mismatch``). Not built yet.
+     - On the schematic: the compact front end puts only the PMOS pair's gate on PD, and
+       ``pd_leak`` holds 0.039 pA to 0.183 pA into PD (``pd_leak_charge``) and 0.006 pA to
+       0.262 pA out of it (``pd_leak_discharge``) over the five corners, with the spread as the
+       stretch row ``pd_leak_spread`` (0.046 pA to 0.445 pA). ``f_20pa_mismatch_standin`` holds
+       3.01 % to 3.45 % (report on the pixel schematic). ``pixel_sweep`` is not built yet.
    * - 2
      - Threshold shift over corners against the f_20pa window and the reset latch
      - high
      - At ss_cold V- moved to 0.556 V and V+ to 0.856 V in the first plan, which put f at 20 pA
        above 5.0 kHz and V+ above VR - 0.15 V. The fix moves V- at PD to 0.35 V to 0.40 V, caps
        V+ at 0.70 V and bounds the corner shift of V- to +-0.09 V.
-     - In part: ``schmitt_levels`` holds the Schmitt trigger's own thresholds and hysteresis at
-       the five corners. The PD-referred thresholds (``schmitt_dc``, own row ``reset_margin``)
-       and ``f_20pa`` belong to the pixel and are not built yet.
+     - On the schematic: ``comparator_dc`` at the five corners gives V- at PD 0.024 V to
+       0.061 V below VTH (own row ``threshold_offset``) and VR - V+ of 0.239 V to 0.276 V (own
+       row ``reset_margin``), and ``f_20pa_standin`` runs at 3.78 kHz to 4.27 kHz. ``f_20pa``
+       on the PDK's card is defeated by the card (finding 14). The crossings are not run yet.
    * - 3
      - Prediction without leakage or the real reset level
      - medium
@@ -56,15 +60,19 @@ Findings of the first review
      - VR = vdd - 0.2 leaves 25 mV between VR and V+ at 0.6 V, which closes at ss_cold. The fix
        sets VR from ``{vdd}`` by one expression that keeps VR - V+ of at least 0.15 V at both
        supplies.
-     - Later part: ``schmitt_dc`` at 1.2 V and 0.6 V with the own row ``reset_margin``. Not
-       built yet.
+     - On the schematic: ``comparator_dc`` at 0.6 V gives VR - V+ of 0.106 V to 0.162 V, so the
+       stretch row ``reset_margin_low_supply`` misses 0.15 V at four corners while the loop
+       keeps more than 0.1 V. ``reset_margin`` at 1.2 V holds (0.239 V at worst). The transient
+       at 0.6 V is not run yet.
    * - 6
      - The doubled-photodiode fault and the bias cell
      - medium
      - A patch that grows D1 only in the layout breaks LVS, which is a crash and no catch. The
        fix grows D1 in both the description and the schematic, and builds ``pfm_bias`` with the
        pixel.
-     - Later part: the ``double_pd_area`` fault and ``pixel_rate``. Not built yet.
+     - In part: ``pfm_bias`` is drawn with the pixel, and every pixel bench runs with it. D1 is
+       95 % of C_PD (``tests/test_rate_equation.py``), so a doubled D1 moves f far outside its
+       row. The fault itself waits for the pixel layout.
    * - 7
      - Resistance extraction of cells that hold photodiodes
      - high
@@ -79,9 +87,10 @@ Findings of the first review
        rebuilds a different netlist and ``rebuilt`` fails. The fix strips those lines before a
        netlist is written, with a test that netlists the pixel from two differently named
        copies of ``xschem/``.
-     - Later part: the xschem schematics. The SPICE views built so far come from templates and
-       name their description by its path relative to the project, and ``rebuilt`` compares
-       them on every sign-off run.
+     - ``snopix.schematic`` drops the path comment lines, ``tests/test_schematic.py`` netlists
+       the three schematics from two copies of ``xschem/`` in differently named folders and
+       finds them byte-identical, and ``rebuilt`` compares the committed views on every
+       sign-off run.
 
 The reset time was also re-estimated at 6 ns to 24 ns rather than 20 ns to 200 ns. The plan asks
 for at least 5 ns at every corner, which ``starved_delay`` holds.
@@ -133,8 +142,9 @@ row in ``signoff/pending`` until it is built.
        follower is used. Rule for the pixel front end: the reset switch (device, well bias,
        off level) or a leakage compensation is chosen together with the follower, and both
        leakage rows must hold at ff_hot before the pixel is drawn.
-     - Later part: ``pd_leak`` with ``pd_leak_range`` and ``pd_leak_spread``. Not built yet.
-     - still open, listed
+     - ``pd_leak`` on the schematic with the NMOS reset pair (finding 13): at most 0.183 pA into
+       PD at ff_hot, with M1's share included, against 0.3 pA.
+     - fixed on the schematic
 
 Findings of the revised plan's review
 -------------------------------------
@@ -159,16 +169,17 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - The follower's output at PD = 0 V lies above the trigger's low threshold at every corner,
        so PD is held near ground after the first discharge. X1 becomes a comparator with
        hysteresis against an external VTH.
-     - Later part: ``comparator_dc`` at five corners and the crossings, ``f_20pa_standin``. Not
-       built yet. The report on the sizing of X1 and X2 (section Limitations) shows the case on
-       the first front end.
+     - ``comparator_dc`` at the five corners and ``f_20pa_standin`` on the schematic (report on
+       the pixel schematic). The crossings are not run yet. The report on the sizing of X1 and
+       X2 (section Limitations) shows the case on the first front end.
    * - 13
      - A PMOS reset switch charges PD past the bottom of the range
      - high
      - At ff and 85 C a PMOS M1 puts 1.0 pA into PD at 0.35 V. M1 becomes the paper's NMOS with
        its drain at VR, as two devices in series.
-     - Later part: ``pd_leak`` with ``pd_leak_charge``, ``linear_range_standin``. Not built yet.
-       Case 11 above holds the single-device figures.
+     - ``pd_leak`` with ``pd_leak_charge`` on the schematic (0.183 pA at worst).
+       ``linear_range_standin`` is not built yet. Case 11 above holds the single-device
+       figures.
    * - 14
      - The PDK's photodiode card adds an area-independent dark current
      - high
@@ -182,7 +193,9 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        PDK-card figure at 0.3 V and 27 C to IBV exp(-(BV - V)/(NBV kT/q)) within 1 % and the
        derived-card figure to the hand sum of the junction currents within 2 %.
        ``tests/test_cards.py`` and ``tests/test_standin.py`` cover the card generator and the
-       stand-in runner. The stand-in rows of the pixel are not built yet.
+       stand-in runner. On the pixel schematic ``f_20pa_standin`` and
+       ``f_20pa_mismatch_standin`` hold, while ``f_20pa`` misses at every corner on the PDK's
+       card (6.03 kHz to 48.70 kHz). ``linear_range_standin`` is not built yet.
    * - 15
      - GMIN and the tolerances swamp pA figures
      - high
@@ -191,8 +204,8 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        ``gmin=1e-15 abstol=1e-15 method=gear reltol=1e-4 chgtol=1e-17 trtol=1``.
      - ``photodiode_leak_standin`` below 0.1 pA at the five corners.
        ``tests/test_photodiode_leak.py`` shows the same bench at 1.8 pA with the default GMIN
-       and at the hand value plus 3 x 1e-15 S x V with the setting. The step-halving check of
-       ``pixel_rate`` is not built yet. The existing transient ``starved_delay`` and the DC bench
+       and at the hand value plus 3 x 1e-15 S x V with the setting. ``tests/test_rate_equation.py``
+       halves the step ceiling of ``pixel_rate``, which moves f by 0.001 %. The existing transient ``starved_delay`` and the DC bench
        ``schmitt_levels`` pass with the new options.
    * - 16
      - ``array_count`` alone overruns the CI limit
@@ -205,7 +218,9 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - medium
      - A shared p-tap ring alone costs about 5.9 um2 of a 10 um pixel. A bottom-up estimate from
        the PDK's rules comes before the layout, on the sizes that the schematic benches prove.
-     - Later part: ``pixel_area`` on the layout. Not built yet.
+     - ``snopix.floorplan`` places the blocks as the device generators draw them, ties and wells
+       included, and finds 38.38 um2 of the frame left for routing with the schematic's sizes
+       (report "Floorplan of the PFM pixel"). ``pixel_area`` on the layout is not built yet.
    * - 18
      - ``tool:`` rows block every release
      - medium
@@ -217,13 +232,16 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - The reserve design needed 119 um2 with routing. The compact front end (pair in the VDD
        well, 200 nA tail, 15 transistors, single ties, a shared n-well band) fits 9.60 um x 7.27
        um of the 9.60 um x 9.66 um frame.
-     - Later part: ``pixel_area`` and the schematic benches on the compact sizes. Not built yet.
+     - The schematic benches run on the compact sizes, with the loads at L 1.75 um and a
+       low-switching inverter, and ``snopix.floorplan`` fits them in the frame. ``pixel_area``
+       on the layout is not built yet.
    * - 20
      - A symmetric leakage budget fails on a harmless current
      - medium
      - A current out of PD only adds to the photocurrent. The budget is split into at most
        0.3 pA into PD and at most 0.5 pA out of it.
-     - Later part: ``pd_leak`` with ``pd_leak_charge`` and ``pd_leak_discharge``. Not built yet.
+     - ``pd_leak`` with ``pd_leak_charge`` (at most 0.3 pA) and ``pd_leak_discharge`` (at most
+       0.5 pA) on the schematic: 0.183 pA and 0.262 pA at ff_hot.
    * - 21
      - ``array_count`` still does not fit CI
      - high
@@ -235,18 +253,64 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - medium
      - The PMOS gate end cap reaches past the shared edge, so mirrored neighbours merge their
        gates. Only the n-well and the supply rail may reach that edge.
-     - Later part: ``pitch`` of ``snopix check`` and DRC of the mirrored pixel tile. Not built yet.
+     - The ``frame`` check of ``snopix.floorplan``: the PMOS Activ starts at 0.27 um with its end
+       caps on the inner side, and only the VDD rail and the n-well reach the shared edge.
+       ``pitch`` of ``snopix check`` and DRC of the mirrored pixel tile wait for the layout.
    * - 23
      - The keep-out covered the whole diode, so its cathode could not be contacted
      - medium
      - The keep-out is the aperture plus 0.5 um on each side, with D1's contacts in one row
        outside it.
      - The ``light path`` rule of ``snopix check`` on the photodiode and its tile, with the
-       planted fault ``no_fill_block``. The pixel is not built yet.
+       planted fault ``no_fill_block``. The ``keep-out`` check of ``snopix.floorplan`` finds D1's
+       nearest contact or Metal1 0.505 um outside the keep-out. The pixel is not built yet.
    * - 24
      - The floorplan had no room for the doubled photodiode
      - medium
      - A doubled D1 overlapped the reset pair. The reset pair moves beside the output pair, and
        the doubled description is a case that must build clean through DRC and LVS.
-     - Later part: the ``double_pd_area`` fault and the doubled description in the sweep. Not
-       built yet.
+     - The ``doubled D1`` check of ``snopix.floorplan``: a 5.765 um D1 fits beside the other
+       blocks (packed height 8.94 um). The fault and the doubled description in the sweep wait
+       for the pixel layout.
+
+Cases found on the pixel schematic
+----------------------------------
+
+Three cases came out of runs of the pixel schematic beyond the sign-off's own samples. They are
+numbered apart from the review findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30 12
+
+   * - No.
+     - Case
+     - Finding and rule
+     - Covered by
+     - Status
+   * - P1
+     - A reset stops short when RST rises before the latch has flipped
+     - With the study's inverter (MP3 0.30 um, MN3 0.15 um), 4 of 200 mismatch samples at ff and
+       85 C ran at 5.1 kHz to 14 kHz, because REL began to fall while the latch was still
+       regenerating and M1 lifted PD past V+ before REL was low. The inverter now switches well
+       below VDD/2 (MP3 0.15 um, MN3 0.90 um), and the same samples run at 4.0 kHz to 4.5 kHz.
+     - ``tests/test_reset_race.py`` (sample 51 on both inverters), and 200 samples at each corner
+       by ``benches/study/mismatch_samples.py`` with none outside 3.0 kHz to 5.0 kHz.
+     - fixed on the schematic
+   * - P2
+     - ``Timestep too small`` on D1 in about one mismatch sample in a thousand
+     - Sample 150 at ss_cold (with the reset counter) and sample 85 at ss_cold (with a fixed
+       window) stop near the first reset on D1's internal node with the sign-off's options. A
+       failed sample voids its mismatch row, so a netlist change can fail a row for no fault of
+       the circuit. Resuming a run at every edge of RST failed 2 samples of 400.
+     - The benches stop once, at the fifth reset (manual, section PFM pixel). Seeds 1 to 40 pass
+       at every corner on both cards.
+     - open, named in the pixel report
+   * - P3
+     - Forty samples leave sigma/mean uncertain by about a point
+     - The same circuit gave 3.0 % at tt with the xschem netlist's device order and 4.2 % with
+       another order, and blocks of 40 samples out of 200 span 3.0 % to 4.6 %. Over 200 samples
+       sigma/mean is 3.8 % to 4.0 % at every corner, about one point below the row.
+     - ``benches/study/mismatch_samples.py``, report on the pixel schematic.
+     - margin recorded
+

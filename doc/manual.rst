@@ -321,12 +321,20 @@ VTH set from it, an ideal IREF of 100 nA out of VBP and an ideal photocurrent fr
        the fifth reset
 
 Every transient stops at the fifth rising edge of RST, which a digital counter in the bench
-(XSPICE bridges and toggle flip-flops) marks for one ``stop`` command. A run resumed after a stop
-hit ``Timestep too small`` on D1 in two of 400 mismatch samples, so the bench stops only once.
-The time limit of each run is ten periods predicted from 16 fF, a swing of 0.35 V and the
-photocurrent, so that a rate down to half the predicted one is still measured. A run that ends
-with fewer than five resets prints ``pixel_rate: N resets within the window, 5 needed; no
-figure`` and no figure, and its row fails for want of one.
+(XSPICE bridges and toggle flip-flops) marks for one ``stop`` command, and the figure takes those
+five resets. The time limit of each run is ten periods predicted from 16 fF, a swing of 0.35 V and
+the photocurrent, so that a rate down to half the predicted one is still measured. A run that ends
+with fewer than five resets prints ``pixel_rate: N resets within the window, 5 needed; no figure``
+and no figure, and its row fails for want of one. On the PDK's card the dark current raises the
+rate four- to twelvefold, and the stop keeps those runs as short as the others (1.0 s instead of
+9.5 s at ff and 85 C).
+
+About one mismatch sample in a thousand stops with ``Timestep too small`` on D1's internal node
+near the first reset, with a fixed window as well as with the counter (sample 85 at ss_cold with
+the window, sample 150 with the counter, in 1000 samples each). A ``stop`` resumed at every edge
+of RST did worse (2 of 400 samples) and was dropped. A failed sample voids its mismatch row, so a
+change to the netlist, which reassigns the random draws, can turn up such a sample among the 40
+of a corner.
 
 The own rows of the pixel are written in ``signoff/pfm.toml``. The rows at 0.6 V are stretch rows.
 

@@ -11,7 +11,7 @@ make test
 
 `make` creates `.venv` with Python 3.11, installs the package and its dependencies, and builds every cell into `build/`. `make test` runs pytest and then the sign-off.
 
-The build needs `PDK_ROOT` to name the folder holding the `ihp-sg13g2` kit. `make test` also needs these tools on `PATH`: `signoff`, `ngspice`, `magic`, `netgen` and `klayout`. `.ci/run` does the same with an empty HOME and prints `signoff/pending`.
+The build needs `PDK_ROOT` to name the folder holding the `ihp-sg13g2` kit. `make` needs `xschem` on `PATH` to netlist the schematics, and `make test` also needs these tools: `signoff`, `ngspice`, `magic`, `netgen` and `klayout`. `.ci/run` does the same with an empty HOME and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -29,6 +29,7 @@ It runs the kit's DRC deck, LVS, parasitic extraction and the project's benches 
 |---|---|
 | `snopix/` | the Python package: kit access, devices, routing, primitives, views |
 | `cells/` | one description for each cell |
+| `xschem/` | the schematics of the pixel, its comparator and its bias cell |
 | `benches/` | ngspice decks of the own specification rows |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `views/` | committed SPICE and LEF views, compared with the built ones on every sign-off run |
