@@ -28,7 +28,8 @@ Findings of the first review
        ``pd_leak`` holds 0.039 pA to 0.183 pA into PD (``pd_leak_charge``) and 0.006 pA to
        0.262 pA out of it (``pd_leak_discharge``) over the five corners, with the spread as the
        stretch row ``pd_leak_spread`` (0.046 pA to 0.445 pA). ``f_20pa_mismatch_standin`` holds
-       3.01 % to 3.45 % (report on the pixel schematic). ``pixel_sweep`` is not built yet.
+       3.01 % to 3.45 % (report on the pixel schematic), and ``pixel_sweep_standin`` 46.0 dB
+       to 60.0 dB.
    * - 2
      - Threshold shift over corners against the f_20pa window and the reset latch
      - high
@@ -38,7 +39,9 @@ Findings of the first review
      - On the schematic: ``comparator_dc`` at the five corners gives V- at PD 0.024 V to
        0.061 V below VTH (own row ``threshold_offset``) and VR - V+ of 0.239 V to 0.276 V (own
        row ``reset_margin``), and ``f_20pa_standin`` runs at 3.78 kHz to 4.27 kHz. ``f_20pa``
-       on the PDK's card is defeated by the card (finding 14). The crossings are not run yet.
+       on the PDK's card is defeated by the card (finding 14). At sf and fs at -20 C and 85 C
+       V- lies 0.039 V to 0.056 V below VTH and f at 20 pA is 3.83 kHz to 4.20 kHz (report "PFM
+       pixel at the crossings").
    * - 3
      - Prediction without leakage or the real reset level
      - medium
@@ -53,7 +56,11 @@ Findings of the first review
      - A net current that charges PD at V- stops the pixel above V-, so ``pixel_dark`` would
        print no figure. The fix prints ``dark_hz = 0`` with the hold voltage, and Eq. (2)
        predicts the stall.
-     - Later part: ``pixel_dark`` and the tests of ``snopix size``. Not built yet.
+     - ``pixel_dark_standin`` on the schematic prints ``dark_hz = 0`` at every corner with PD
+       holding at 0.379 V to 0.467 V, within 0.4 mV of where the ``pd_leak`` current changes
+       sign (``tests/test_dark_rate.py`` checks tt within 50 mV). On the PDK's card
+       ``pixel_dark`` gives 1.85 kHz to 44.6 kHz. The tests of ``snopix size`` are not built
+       yet.
    * - 5
      - Latch in reset at the 0.6 V stretch supply
      - medium
@@ -170,7 +177,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        so PD is held near ground after the first discharge. X1 becomes a comparator with
        hysteresis against an external VTH.
      - ``comparator_dc`` at the five corners and ``f_20pa_standin`` on the schematic (report on
-       the pixel schematic). The crossings are not run yet. The report on the sizing of X1 and
+       the pixel schematic), and both at sf and fs (report "PFM pixel at the crossings"). The report on the sizing of X1 and
        X2 (section Limitations) shows the case on the first front end.
    * - 13
      - A PMOS reset switch charges PD past the bottom of the range
@@ -178,8 +185,8 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - At ff and 85 C a PMOS M1 puts 1.0 pA into PD at 0.35 V. M1 becomes the paper's NMOS with
        its drain at VR, as two devices in series.
      - ``pd_leak`` with ``pd_leak_charge`` on the schematic (0.183 pA at worst).
-       ``linear_range_standin`` is not built yet. Case 11 above holds the single-device
-       figures.
+       ``linear_range_standin`` holds 46.0 dB to 60.0 dB on the schematic. Case 11 above holds
+       the single-device figures.
    * - 14
      - The PDK's photodiode card adds an area-independent dark current
      - high
@@ -195,7 +202,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        ``tests/test_cards.py`` and ``tests/test_standin.py`` cover the card generator and the
        stand-in runner. On the pixel schematic ``f_20pa_standin`` and
        ``f_20pa_mismatch_standin`` hold, while ``f_20pa`` misses at every corner on the PDK's
-       card (6.03 kHz to 48.70 kHz). ``linear_range_standin`` is not built yet.
+       card (6.03 kHz to 48.70 kHz). ``linear_range_standin`` holds 46.0 dB to 60.0 dB.
    * - 15
      - GMIN and the tolerances swamp pA figures
      - high
@@ -225,7 +232,9 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - ``tool:`` rows block every release
      - medium
      - Only rows with three recorded attempts, named in ``out_of_reach``, may stand at a release.
-     - Later part: the attempt records in ``doc/attempts/`` (``brief:attempts``). Not built yet.
+     - Three attempts on the PDK's card for each of ``f_20pa`` and ``linear_range`` are recorded
+       in ``doc/attempts/``. The locked rows do not name them in ``out_of_reach`` yet, which only
+       the locked file can do, so both rows stay pending as ``tool:`` rows.
    * - 19
      - The area reserve does not fit either
      - high

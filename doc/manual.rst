@@ -319,6 +319,12 @@ VTH set from it, an ideal IREF of 100 nA out of VBP and an ideal photocurrent fr
      - 50 pA, separate sources for the pixel's VDD, VR and the bias cell
      - ``idd_ua`` (all three), ``ivdd_na``, ``ivr_na``, ``ibias_na``, averaged from the first to
        the fifth reset
+   * - ``pixel_dark``, ``pixel_dark_standin``
+     - PDK, derived
+     - 0 pA, PD starting at VR, stopped at the second reset or at 2 s, post script
+       ``benches/dark_rate.py``
+     - ``dark_hz`` from the first two resets, or 0 with ``hold_v`` (PD at 2 s) and
+       ``hold_drift_mv`` (its change over the last 0.2 s); PD holds when it moved less than 1 mV
 
 Every transient stops at the fifth rising edge of RST, which a digital counter in the bench
 (XSPICE bridges and toggle flip-flops) marks for one ``stop`` command, and the figure takes those
@@ -367,6 +373,54 @@ The floorplan of the pixel is planned and checked by ``python -m snopix.floorpla
 places the blocks as the library's device generators draw them in the frame of 20 x 23 tracks
 and checks their spacing, the shared n-well edge, the light-path keep-out, the tie distances and
 the room for a doubled D1. The report "Floorplan of the PFM pixel" gives its figures.
+
+CI budget
+---------
+
+CI must finish within 60 minutes on two cores. Each pixel bench was timed with
+``taskset -c 6,7 signoff sim signoff/pfm.toml BENCH -j 2`` on the schematic at commit 26e1301 with
+the sweep and dark benches added, over the five corners, the 0.6 V stretch points where a row asks
+for them, and 40 mismatch samples at each corner for the rate benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time on 2 cores (s)
+   * - ``comparator_dc``
+     - 5 corners at 1.2 V and 0.6 V
+     - 3.8
+   * - ``pd_leak``
+     - 5 corners
+     - 2.1
+   * - ``pixel_rate``
+     - 5 corners and 200 mismatch samples, PDK's card
+     - 128.3
+   * - ``pixel_rate_standin``
+     - 5 corners and 200 mismatch samples, derived card
+     - 157.2
+   * - ``pixel_supply``
+     - 5 corners
+     - 4.2
+   * - ``pixel_sweep``
+     - 5 corners at 1.2 V and 0.6 V, 10 points each, PDK's card
+     - 45.9
+   * - ``pixel_sweep_standin``
+     - the same on the derived card
+     - 102.6
+   * - ``pixel_dark``
+     - 5 corners, PDK's card
+     - 2.3
+   * - ``pixel_dark_standin``
+     - 5 corners, 2 s each, derived card
+     - 12.6
+   * - all pixel benches
+     -
+     - 459, against 15 min in the plan
+
+The whole of ``.ci/run`` on a clean clone pinned to two cores is given in the closing figures of
+each change; the array's ``array_count`` is not built yet and must still fit the remainder.
 
 Layout checks
 -------------
