@@ -150,6 +150,77 @@ above 0.1 V, so the loop does not latch in reset there. The hysteresis at ss_col
 21.8 mV, close to its 20 mV. The spread of the PD current misses its goal at tt and at both ff
 corners, as the plan expects from the pair's gate current.
 
+Linear range and dark rate
+--------------------------
+
+These figures come from ``signoff run signoff/pfm.toml`` at commit 480185a on 2026-12-23
+(signoff 1.6c, verdict OPEN), on the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``linear_range_standin`` (dB)
+     - at least 40
+     - 60.0
+     - 60.0
+     - 60.0
+     - 54.0
+     - 46.0
+   * - ``linear_range_low_supply_standin`` (dB), 0.6 V, stretch
+     - at least 40
+     - 60.0
+     - no figure
+     - 60.0
+     - 54.0
+     - 26.0
+   * - ``linear_range`` on the PDK's card (dB)
+     - at least 40
+     - no figure
+     - 20.0
+     - no figure
+     - 20.0
+     - no figure
+   * - ``dark_rate_standin`` (Hz), stretch
+     - none
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - PD holds at (V), derived card
+     -
+     - 0.452
+     - 0.467
+     - 0.382
+     - 0.415
+     - 0.379
+   * - ``dark_rate`` on the PDK's card (Hz), stretch
+     - none
+     - 9583
+     - 1854
+     - 39050
+     - 1871
+     - 44554
+
+On the derived card the window runs from 0.1 pA to 100 pA at tt, ss_cold and ss_hot, from
+0.2 pA at ff_cold and from 0.5 pA at ff and 85 C, where the pixel's own current charges PD near
+V- and the two lowest points give no pulse. At tt the 0.2 pA point lies 9.8 % from the fit of the
+full window, so 60 dB there holds by a small margin. In the dark no corner pulses, and PD holds
+0.10 V to 0.22 V above V- where the net current at PD is zero, which the dark bench finds within
+0.4 mV of the zero of the ``pd_leak`` sweep. On the PDK's card the dark-equivalent current lies
+above every point but the top ones, so no window reaches 40 dB (the records in ``doc/attempts/``).
+
+At 0.6 V and ss_cold the pixel stops after two resets with RST held between 0.31 V and 0.46 V, so
+the stretch row has no figure there, and at ff and 85 C the range is 26 dB. Both miss the stretch
+row, which the plan expects of the 0.6 V supply.
+
 Mismatch over more samples
 --------------------------
 
