@@ -419,8 +419,9 @@ for them, and 40 mismatch samples at each corner for the rate benches.
      -
      - 459, against 15 min in the plan
 
-The whole of ``.ci/run`` on a clean clone pinned to two cores is given in the closing figures of
-each change; the array's ``array_count`` is not built yet and must still fit the remainder.
+The whole of ``.ci/run`` on a clean clone of commit 0400f6d with an empty HOME, pinned to two
+cores (``taskset -c 0,1``), took 11.0 min (pytest 63 s). The array's ``array_count`` is not built
+yet and must fit the remaining 49 min.
 
 Layout checks
 -------------
