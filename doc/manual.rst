@@ -319,6 +319,14 @@ VTH set from it, an ideal IREF of 100 nA out of VBP and an ideal photocurrent fr
      - 50 pA, separate sources for the pixel's VDD, VR and the bias cell
      - ``idd_ua`` (all three), ``ivdd_na``, ``ivr_na``, ``ibias_na``, averaged from the first to
        the fifth reset
+   * - ``pixel_sweep``, ``pixel_sweep_standin``
+     - PDK, derived
+     - 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50 and 100 pA, one run a point stopped at its fifth reset,
+       step ceiling 1/280 of the predicted period but at most 10 us, post script
+       ``benches/linear_fit.py``
+     - the rate at each point and ``range_db``, 20 log10(Imax/Imin) of the widest window of at
+       least three consecutive points within 10 % of a fit f = a + b Iph on relative error and
+       not below a/b; a tie takes the lower currents
    * - ``pixel_dark``, ``pixel_dark_standin``
      - PDK, derived
      - 0 pA, PD starting at VR, stopped at the second reset or at 2 s, post script
