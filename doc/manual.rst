@@ -57,6 +57,44 @@ length for the LV devices, 0.48 um for a side of the dantenna). Devices in a ser
 with one finger. A pitch too small for the drawn content is refused with the shortfall of its
 width or height.
 
+Matched pairs and current mirrors are placed on one strip of a single device type (``type: nmos``
+or ``pmos``) with a common source S. A drain between two gates serves one device, and a dummy
+gate stands on its own diffusion at each end, tied to VSS for NMOS and to VDD for PMOS. A pair
+(``kind: pair``) gives ``device: {w, l, fingers}`` for each of its two devices. An even finger
+count is drawn ABBA, common-centroid, and an odd count is interdigitated. A mirror
+(``kind: mirror``) gives ``unit: {w, l}`` and ``ratios``, reference first, each ratio a whole
+number of unit fingers. At most two devices may have an odd count, because a lone finger can only
+sit at an end of the strip. Every net is brought out on Metal2 tracks beside the strip, with its
+pin on the routing grid. The gate length must leave 0.405 um between a gate column and a
+diffusion column (0.43 um at W of 0.30 um and more, 0.37 um below). NMOS cells have no n-well,
+and a PMOS cell cannot be placed in a lone ``ptap`` ring, because its n-well would sit closer than
+NW.b1 to the next cell's well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Pair
+     - Mirror
+   * - D_A, D_B
+     - drains of MA and MB
+     -
+   * - G_A, G_B
+     - gates of MA and MB
+     -
+   * - REF
+     -
+     - drain and gate of the reference MR
+   * - OUT1 to OUTn
+     -
+     - drains of the outputs MO1 to MOn
+   * - S
+     - common source
+     - common source
+   * - VDD, VSS
+     - supplies (body VSS for NMOS, VDD for PMOS)
+     - the same
+
 Cell frame
 ----------
 

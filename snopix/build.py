@@ -8,7 +8,7 @@ import klayout.db as kdb
 
 from . import describe, tech
 from .describe import DescriptionError
-from .primitives import photodiode, schmitt, starved_inverter, tap_ring
+from .primitives import mirror, pair, photodiode, schmitt, starved_inverter, tap_ring
 from .primitives.common import Built
 from .route import Canvas, LayoutError, finish, half, upper, via, wire
 from .views import lef, spice
@@ -16,6 +16,8 @@ from .views import lef, spice
 GENERATORS = {
     "schmitt": schmitt,
     "starved_inverter": starved_inverter,
+    "pair": pair,
+    "mirror": mirror,
 }
 SUPPLIES = ("VDD", "VSS")
 
@@ -62,7 +64,8 @@ def draw(description):
                                f"the drawn cell spans {bbox} rather than the pitch; the content does not fit")
 
     netlists = {description.cell: spice.render(description.kind, description.cell, description.source,
-                                               description.devices, description.sizes, built.ports)}
+                                               description.devices, dict(description.sizes, **description.matched),
+                                               built.ports)}
     tile_name, tile_netlist, tile_pins = tile(layout, canvas, built, description)
     netlists[tile_name] = tile_netlist
     return Result(description, layout, netlists, {description.cell: canvas.pins, tile_name: tile_pins})
@@ -76,8 +79,9 @@ def draw_cell(layout, canvas, description):
     if kind == "photodiode":
         return photodiode.layout(canvas, description, pitch)
     generator = GENERATORS[kind]
+    sizes = dict(description.devices, **description.matched)
     if description.guard_ring == "none":
-        return generator.layout(canvas, description.devices, pitch)
+        return generator.layout(canvas, sizes, pitch)
 
     # a ringed primitive: the plain cell drawn smaller, placed inside the rings
     dx, dy = tap_ring.offset(description.guard_ring)
@@ -85,7 +89,7 @@ def draw_cell(layout, canvas, description):
     if inner[0] <= 0 or inner[1] <= 0:
         raise LayoutError("the pitch leaves no room inside the guard ring")
     core = Canvas(layout, f"{description.cell}_core")
-    built = generator.layout(core, description.devices, inner)
+    built = generator.layout(core, sizes, inner)
     finish(core)
     tap_ring.wrap(canvas, core, description.guard_ring, pitch, built.rows)
     return Built(pitch[0], pitch[1], built.ports, built.rows)

@@ -48,7 +48,20 @@ KINDS = {
         "required": ("nmos", "pmos", "starve"),
         "defaults": {"pstarve": "starve"},
     },
+    "pair": {
+        "devices": {},
+        "required": (),
+        "defaults": {},
+        "matched": ("type", "device"),
+    },
+    "mirror": {
+        "devices": {},
+        "required": (),
+        "defaults": {},
+        "matched": ("type", "unit", "ratios"),
+    },
 }
+MATCHED_TYPES = ("nmos", "pmos")
 
 
 class DescriptionError(ValueError):
@@ -72,6 +85,7 @@ class Description:
     source: str = "<call>"
     raw: dict = field(default_factory=dict)
     sizes: dict = field(default_factory=dict)
+    matched: dict = field(default_factory=dict)
 
     @property
     def diode(self):
@@ -163,7 +177,8 @@ def check(data, source):
 
     sizes_spec = spec.get("sizes", {})
     for key in data:
-        if key not in COMMON_KEYS and key not in spec["devices"] and key not in sizes_spec:
+        if key not in COMMON_KEYS and key not in spec["devices"] and key not in sizes_spec \
+                and key not in spec.get("matched", ()):
             raise DescriptionError(source, key, f"is not a key of a '{kind}' description")
 
     cell = data.get("cell")
@@ -214,7 +229,60 @@ def check(data, source):
             raise DescriptionError(source, key, "is missing")
         sizes[key] = check_size(source, key, data[key], minimum_of)
 
-    return Description(cell, kind, pitch, guard_ring, pin_side, devices, source, dict(data), sizes)
+    matched = {}
+    if "matched" in spec:
+        devices, matched = check_matched(source, kind, data, guard_ring)
+
+    return Description(cell, kind, pitch, guard_ring, pin_side, devices, source, dict(data), sizes, matched)
+
+
+def check_matched(source, kind, data, guard_ring):
+    """Device type and sizes of a matched pair or a mirror; returns the devices and the
+    type with the unit counts of each device, reference first."""
+    device_type = data.get("type")
+    if device_type is None:
+        raise DescriptionError(source, "type", "is missing")
+    if device_type not in MATCHED_TYPES:
+        raise DescriptionError(source, "type", f"{device_type!r} is not one of {', '.join(MATCHED_TYPES)}")
+    # DRC joins wells only through metal and devices, and no device here runs from VDD to VSS
+    if device_type == "pmos" and guard_ring == "ptap":
+        raise DescriptionError(source, "guard_ring", f"a PMOS '{kind}' inside a lone p-tap ring keeps its n-well "
+                               "under NW.b1 (1.8 um) from the next cell's well, which DRC takes as another net; "
+                               "use ntap or double")
+
+    if kind == "pair":
+        if "device" not in data:
+            raise DescriptionError(source, "device", "is missing")
+        device = check_device(source, "device", device_type, data["device"])
+        return {"device": device}, {"type": device_type, "units": [device["fingers"]] * 2}
+
+    if "unit" not in data:
+        raise DescriptionError(source, "unit", "is missing")
+    if isinstance(data["unit"], dict) and "fingers" in data["unit"]:
+        raise DescriptionError(source, "unit.fingers", "is set by the ratios, one finger a unit")
+    unit = check_device(source, "unit", device_type, data["unit"])
+    ratios = data.get("ratios")
+    if ratios is None:
+        raise DescriptionError(source, "ratios", "is missing")
+    if not isinstance(ratios, list) or len(ratios) < 2:
+        raise DescriptionError(source, "ratios", "must list the reference and at least one output")
+    units = []
+    for index, ratio in enumerate(ratios):
+        key = f"ratios[{index}]"
+        if isinstance(ratio, bool) or not isinstance(ratio, (int, float)):
+            raise DescriptionError(source, key, f"must be a whole number of unit fingers, not {ratio!r}")
+        if ratio != int(ratio):
+            raise DescriptionError(source, key, f"{ratio:g} is not an integer; every device is made of whole unit fingers")
+        if ratio < 1:
+            raise DescriptionError(source, key, f"{int(ratio)} unit fingers leave the device out; give at least 1")
+        units.append(int(ratio))
+    # a strip with shared drains gives a lone finger only at its two ends
+    odd = [index for index, count in enumerate(units) if count % 2]
+    if len(odd) > 2:
+        listed = ":".join(str(count) for count in units)
+        raise DescriptionError(source, "ratios", f"{listed} gives {len(odd)} devices an odd finger count, and the "
+                               "interdigitated strip can hold only two; make all but two of them even")
+    return {"unit": unit}, {"type": device_type, "units": units}
 
 
 def check_size(source, key, value, minimum_of=None):

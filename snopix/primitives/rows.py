@@ -91,7 +91,7 @@ def plan_rows(width, height, n_strips, p_strips):
     return Rows(width, height, vss_top, vdd_bottom, n_centre, p_centre, n_contacts, middle, p_contacts, nwell_bottom)
 
 
-def draw_frame(canvas, rows: Rows, n_strips, p_strips):
+def draw_frame(canvas, rows: Rows, n_strips, p_strips, well=True):
     width, height = rows.width, rows.height
     edge = margin()
     pad = pad_size()
@@ -102,8 +102,9 @@ def draw_frame(canvas, rows: Rows, n_strips, p_strips):
 
     canvas.box("Metal1", 0, rows.vdd_bottom, width, height)
     # the well tie keeps NW.e to the well's edge, which is the cell's edge in a lone cell
-    tap_row(canvas, "ntap", rule("NW_e"), width - rule("NW_e"), height - rule("NW_e") - pad)
-    canvas.box("NWell", 0, rows.nwell_bottom, width, height)
+    if well:
+        tap_row(canvas, "ntap", rule("NW_e"), width - rule("NW_e"), height - rule("NW_e") - pad)
+        canvas.box("NWell", 0, rows.nwell_bottom, width, height)
 
     for strip in n_strips:
         draw_strip(canvas, strip, rows.n_centre)
@@ -111,11 +112,12 @@ def draw_frame(canvas, rows: Rows, n_strips, p_strips):
         draw_strip(canvas, strip, rows.p_centre)
 
     # pSD over the PMOS row, across the cell so that abutted cells merge it
-    p_width = max(gate.width for strip in p_strips for gate in strip.gates)
-    p_height = max(strip.height for strip in p_strips)
-    low = min(rows.p_centre - half(p_width) - rule("pSD_i"), rows.p_centre - half(p_height) - rule("pSD_c"))
-    high = max(rows.p_centre + upper(p_width) + rule("pSD_i"), rows.p_centre + upper(p_height) + rule("pSD_c"))
-    canvas.box("pSD", 0, low, width, high)
+    if p_strips:
+        p_width = max(gate.width for strip in p_strips for gate in strip.gates)
+        p_height = max(strip.height for strip in p_strips)
+        low = min(rows.p_centre - half(p_width) - rule("pSD_i"), rows.p_centre - half(p_height) - rule("pSD_c"))
+        high = max(rows.p_centre + upper(p_width) + rule("pSD_i"), rows.p_centre + upper(p_height) + rule("pSD_c"))
+        canvas.box("pSD", 0, low, width, high)
 
     # rail connections of contacted diffusions
     for strip in n_strips + p_strips:

@@ -1,0 +1,7 @@
+cell: mirror_ratio_text
+kind: mirror
+type: nmos
+unit: {w: 0.30, l: 1.75}
+ratios: [1, three]
+pitch: [14.40, 4.20]
+guard_ring: none
