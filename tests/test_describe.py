@@ -4,24 +4,13 @@ import pytest
 import yaml
 
 import snopix
+from description_cases import assert_refused, case
 from snopix import describe
 from snopix.build import build_file
 from snopix.describe import DescriptionError
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
-CASES = Path(__file__).resolve().parent / "cases" / "descriptions"
-
-
-def case(name):
-    return CASES / f"{name}.yaml"
-
-
-def assert_refused(error, source, key, reason):
-    message = str(error.value)
-    assert message.startswith(f"{source}: {key}: "), message
-    assert reason in message, message
-    assert error.value.key == key
 
 
 # refused when the file is read
