@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pulse_rate import InputError, column, read_columns
+from pulse_rate import InputError, column, read_columns, rising_edges
 
 RESET = "v(xdut.rst)"
 SUPPLY = "v(vdd)"
@@ -17,16 +17,6 @@ WINDOW_TOLERANCE = 1e-9
 
 # PD holds when it moves less than this over the last tenth of the window
 HOLD_MV = 1.0
-
-
-def rising_edges(time, reset, supply):
-    # RST crosses half the supply, the level at which the bench's counter switches
-    level = reset - supply / 2
-    edges = []
-    for index in np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0)):
-        fraction = -level[index] / (level[index + 1] - level[index])
-        edges.append(float(time[index] + fraction * (time[index + 1] - time[index])))
-    return edges
 
 
 def hold(time, voltage, path):
@@ -50,7 +40,8 @@ def main(argv=None):
         path = Path(folder) / arguments.data
         columns = read_columns(path)
         time = columns["time"]
-        edges = rising_edges(time, column(columns, RESET, path), column(columns, SUPPLY, path))
+        # RST crosses half the supply, the level at which the bench's counter switches
+        edges = rising_edges(time, column(columns, RESET, path), level=column(columns, SUPPLY, path) / 2)
         voltage = column(columns, PHOTODIODE, path)
 
         if len(edges) >= 2:

@@ -59,14 +59,15 @@ def column(columns, name, path):
     return columns[name]
 
 
-def rising_edges(time, voltage):
+def rising_edges(time, voltage, level=None):
+    """Times at which voltage rises through level, by default half of its swing."""
     low, high = float(voltage.min()), float(voltage.max())
     if high - low < LEAST_SWING_V:
         return []
-    middle = (low + high) / 2
+    above = voltage - ((low + high) / 2 if level is None else level)
     edges = []
-    for index in np.flatnonzero((voltage[:-1] < middle) & (voltage[1:] >= middle)):
-        fraction = (middle - voltage[index]) / (voltage[index + 1] - voltage[index])
+    for index in np.flatnonzero((above[:-1] < 0) & (above[1:] >= 0)):
+        fraction = -above[index] / (above[index + 1] - above[index])
         edges.append(float(time[index] + fraction * (time[index + 1] - time[index])))
     return edges
 

@@ -12,3 +12,11 @@ def assert_refused(error, source, key, reason):
     assert message.startswith(f"{source}: {key}: "), message
     assert reason in message, message
     assert error.value.key == key
+
+
+def written(folder):
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
+
+
+def empty(folder):
+    return not folder.exists() or list(folder.iterdir()) == []

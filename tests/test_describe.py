@@ -4,7 +4,7 @@ import pytest
 import yaml
 
 import snopix
-from description_cases import assert_refused, case
+from description_cases import assert_refused, case, empty, written
 from snopix import describe
 from snopix.build import build_file
 from snopix.describe import DescriptionError
@@ -41,6 +41,18 @@ REFUSED_ON_LOAD = [
     ("tap_ring_guard_ring_none", "guard_ring", "a 'tap_ring' needs one of ptap, ntap, double, not 'none'"),
     ("photodiode_missing_aperture", "aperture", "is missing"),
     ("photodiode_diode_below", "diode", "0.475 um is below the kit minimum of 0.48 um"),
+    ("pair_fingers_zero", "device.fingers", "must be a whole number of at least 1, not 0"),
+    ("pair_width_below", "device.w", "0.145 um is below the kit minimum of 0.15 um"),
+    ("pair_length_below", "device.l", "0.125 um is below the kit minimum of 0.13 um"),
+    ("pair_unknown_type", "type", "'cmos' is not one of nmos, pmos"),
+    ("pair_pmos_ptap", "guard_ring", "inside a lone p-tap ring"),
+    ("mirror_ratio_fraction", "ratios[1]", "2.5 is not an integer"),
+    ("mirror_ratio_zero", "ratios[1]", "0 unit fingers leave the device out"),
+    ("mirror_ratio_text", "ratios[1]", "must be a whole number of unit fingers, not 'three'"),
+    ("mirror_odd_total", "ratios", "1:1:1 gives 3 devices an odd finger count"),
+    ("mirror_unit_fingers", "unit.fingers", "is set by the ratios"),
+    ("mirror_width_below", "unit.w", "0.145 um is below the kit minimum of 0.15 um"),
+    ("mirror_single", "ratios", "must list the reference and at least one output"),
 ]
 
 # accepted by the checker, refused when drawn
@@ -49,6 +61,9 @@ REFUSED_ON_BUILD = [
     ("photodiode_aperture_over_contacts", "aperture", "reaches over the diode's contact column"),
     ("stacked_fingers", "nmos.fingers", "nmos sits in a series stack and is drawn with one finger only"),
     ("cell_name_mismatch", "cell", "'schmitt' differs from the file's name 'cell_name_mismatch'"),
+    ("pair_length_short", "device.l", "0.425 um leaves 0.4 um between a gate column and a diffusion column"),
+    ("pair_pitch_short", "pitch", "the pitch width is 0.02 um short of the devices"),
+    ("mirror_height_short", "pitch", "the pitch height is 0.42 um short of the devices"),
 ]
 
 ACCEPTED = [
@@ -72,6 +87,8 @@ ACCEPTED = [
     "cell_name_mismatch",
     "odd_width",
     "odd_length",
+    "pair_length_shortest",
+    "mirror_two_odd",
 ]
 
 BUILT = [
@@ -90,15 +107,9 @@ BUILT = [
     "pin_side_top",
     "pin_side_bottom",
     "schmitt_feedback2",
+    "pair_length_shortest",
+    "mirror_two_odd",
 ]
-
-
-def written(folder):
-    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
-
-
-def empty(folder):
-    return not folder.exists() or list(folder.iterdir()) == []
 
 
 @pytest.mark.parametrize("name, key, reason", REFUSED_ON_LOAD)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 import snopix
-from description_cases import assert_refused, case
+from description_cases import assert_refused, empty, written
 from snopix import describe
 from snopix.build import build_file
 from snopix.describe import DescriptionError
@@ -12,70 +12,6 @@ from snopix.route import LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
-
-
-def written(folder):
-    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
-
-
-def empty(folder):
-    return not folder.exists() or list(folder.iterdir()) == []
-
-
-REFUSED_ON_LOAD = [
-    ("pair_fingers_zero", "device.fingers", "must be a whole number of at least 1, not 0"),
-    ("pair_width_below", "device.w", "0.145 um is below the kit minimum of 0.15 um"),
-    ("pair_length_below", "device.l", "0.125 um is below the kit minimum of 0.13 um"),
-    ("pair_unknown_type", "type", "'cmos' is not one of nmos, pmos"),
-    ("pair_pmos_ptap", "guard_ring", "inside a lone p-tap ring"),
-    ("mirror_ratio_fraction", "ratios[1]", "2.5 is not an integer"),
-    ("mirror_ratio_zero", "ratios[1]", "0 unit fingers leave the device out"),
-    ("mirror_ratio_text", "ratios[1]", "must be a whole number of unit fingers, not 'three'"),
-    ("mirror_odd_total", "ratios", "1:1:1 gives 3 devices an odd finger count"),
-    ("mirror_unit_fingers", "unit.fingers", "is set by the ratios"),
-    ("mirror_width_below", "unit.w", "0.145 um is below the kit minimum of 0.15 um"),
-    ("mirror_single", "ratios", "must list the reference and at least one output"),
-]
-
-REFUSED_ON_BUILD = [
-    ("pair_length_short", "device.l", "0.425 um leaves 0.4 um between a gate column and a diffusion column"),
-    ("pair_pitch_short", "pitch", "the pitch width is 0.02 um short of the devices"),
-    ("mirror_height_short", "pitch", "the pitch height is 0.42 um short of the devices"),
-]
-
-BUILT = ["pair_length_shortest", "mirror_two_odd"]
-
-
-@pytest.mark.parametrize("name, key, reason", REFUSED_ON_LOAD)
-def test_refused_on_load(name, key, reason, tmp_path):
-    path = case(name)
-    with pytest.raises(DescriptionError) as error:
-        build_file(path, tmp_path)
-    assert_refused(error, path, key, reason)
-    assert empty(tmp_path)
-
-
-@pytest.mark.parametrize("name, key, reason", REFUSED_ON_BUILD)
-def test_refused_on_build(name, key, reason, tmp_path):
-    path = case(name)
-    describe.load(path)
-    with pytest.raises(DescriptionError) as error:
-        build_file(path, tmp_path)
-    assert_refused(error, path, key, reason)
-    assert empty(tmp_path)
-
-
-@pytest.mark.parametrize("name", BUILT)
-def test_accepted_writes_cell_and_tile(name, tmp_path):
-    build_file(case(name), tmp_path)
-    assert written(tmp_path) == [
-        f"gds/{name}.gds",
-        f"gds/{name}_2x2.gds",
-        f"lef/{name}.lef",
-        f"lef/{name}_2x2.lef",
-        f"spice/{name}.spice",
-        f"spice/{name}_2x2.spice",
-    ]
 
 
 # missing and garbled keys

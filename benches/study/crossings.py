@@ -10,12 +10,12 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from headers import header
+
 ROOT = Path(__file__).resolve().parents[2]
-MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 PYTHON = sys.executable
 
 POSTS = {
@@ -30,24 +30,6 @@ PLAN = [
     *[(bench, process, temp, vdd) for bench in ("pixel_rate", "pixel_sweep")
       for process, temp in (("tt", 27), ("ss", 85), ("ff", 85)) for vdd in (1.08, 1.32)],
 ]
-
-
-def header(process, temp, vdd):
-    with open(ROOT / "signoff" / "pfm.toml", "rb") as handle:
-        options = tomllib.load(handle)["spice"]["options"]
-    return "\n".join([
-        f"* {process} {temp} C {vdd} V",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_typ",
-        f".lib {MODELS}/cornerCAP.lib cap_typ",
-        f".lib {MODELS}/cornerHBT.lib hbt_typ",
-        f".lib {MODELS}/cornerDIO.lib dio_tt",
-        f".include {MODELS}/sg13g2_bondpad.lib",
-        f".option seed=1 {options}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-    ]) + "\n"
 
 
 def run(job, netlist):

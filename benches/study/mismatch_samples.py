@@ -12,12 +12,12 @@ import re
 import statistics
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from headers import header
+
 ROOT = Path(__file__).resolve().parents[2]
-MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -20), "ss_hot": ("ss", 85), "ff_cold": ("ff", -20), "ff_hot": ("ff", 85)}
 
 # the inverter of the compact front-end study, for comparison with the schematic's
@@ -27,29 +27,12 @@ STUDY_INVERTER = {
 }
 
 
-def header(corner, seed):
-    process, temp = CORNERS[corner]
-    with open(ROOT / "signoff" / "pfm.toml", "rb") as handle:
-        options = tomllib.load(handle)["spice"]["options"]
-    return "\n".join([
-        f"* {corner} sample {seed}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}_mismatch",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}_mismatch",
-        f".lib {MODELS}/cornerRES.lib res_typ_mismatch",
-        f".lib {MODELS}/cornerCAP.lib cap_typ_mismatch",
-        f".lib {MODELS}/cornerHBT.lib hbt_typ_mismatch",
-        f".lib {MODELS}/cornerDIO.lib dio_{process}",
-        f".include {MODELS}/sg13g2_bondpad.lib",
-        f".option seed={seed} {options}",
-        f".temp {temp}",
-        ".param vdd=1.2",
-    ]) + "\n"
-
-
 def sample(job):
     folder, netlist, corner, seed = job
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corner, seed))
+    process, temp = CORNERS[corner]
+    (folder / "header.spice").write_text(header(process, temp, seed=seed, mismatch=True,
+                                                title=f"{corner} sample {seed}"))
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(folder / "run"), PDK="ihp-sg13g2")
     post = f"{sys.executable} {ROOT / 'benches' / 'pulse_rate.py'} rst.dat"
