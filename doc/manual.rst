@@ -24,7 +24,8 @@ a message that names the file, the key and the reason, and nothing is written fo
      - the cell's name, equal to the file's name
    * - ``kind``
      - all
-     - ``schmitt``, ``starved_inverter``, ``tap_ring`` or ``photodiode``
+     - ``schmitt``, ``starved_inverter``, ``tap_ring``, ``photodiode``, ``pair``, ``mirror`` or
+       ``comparator``
    * - ``pitch``
      - all
      - width and height in um, multiples of 0.48 and 0.42; the bounding box is exactly this
@@ -50,6 +51,19 @@ a message that names the file, the key and the reason, and nothing is written fo
    * - ``inner``
      - tap_ring
      - ``[w, h]`` in um that the ring leaves clear inside it
+   * - ``type``, ``device``, ``unit``, ``ratios``
+     - pair, mirror
+     - see below
+   * - ``dummies``
+     - pair, mirror
+     - ``device`` (default) or ``poly``, the kind of dummy at each end of the strip
+   * - ``pair``, ``load``, ``tail``, ``pullup``, ``output``
+     - comparator
+     - MI and MR, one unit of the loads, MT, MS and MO, each ``{w, l}`` with one finger
+   * - ``ratio``, ``schematic``
+     - comparator
+     - cross-coupled fingers for each diode finger, and the xschem schematic that LVS compares
+       with, named from the project's root
 
 A device is given by the width of one finger ``w``, its length ``l`` and its finger count (default
 1). Sizes must lie on the 5 nm grid and at or above the PDK minimum (0.15 um width and 0.13 um
@@ -59,7 +73,11 @@ width or height.
 
 Matched pairs and current mirrors are placed on one strip of a single device type (``type: nmos``
 or ``pmos``) with a common source S. A drain between two gates serves one device, and a dummy
-gate stands on its own diffusion at each end, tied to VSS for NMOS and to VDD for PMOS. A pair
+gate stands on its own diffusion at each end, tied to VSS for NMOS and to VDD for PMOS. With
+``dummies: poly`` the dummy is a poly line on field instead, Gat.d from each end of the strip and
+as tall as its gates, which costs 0.20 um a side against a whole gate and contact (2.13 um at L of
+1.75 um). It keeps the end gates' poly neighbourhood but not their diffusion length, and it adds no
+device to the netlist. A pair
 (``kind: pair``) gives ``device: {w, l, fingers}`` for each of its two devices. An even finger
 count is drawn ABBA, common-centroid, and an odd count is interdigitated. A mirror
 (``kind: mirror``) gives ``unit: {w, l}`` and ``ratios``, reference first, each ratio a whole
@@ -340,9 +358,11 @@ VTH set from it, an ideal IREF of 100 nA out of VBP and an ideal photocurrent fr
      - Figures
    * - ``comparator_dc``
      - PDK
-     - PD swept down from VR + 0.05 V and back up in steps of 0.5 mV (at 1.2 V), loop open
-     - ``v_low``, ``v_high``, ``hysteresis_mv``, ``threshold_offset_v`` (V- less VTH),
-       ``reset_margin`` (VR less V+)
+     - the comparator alone, VBP from the reference diode of ``pfm_bias`` (0.3 um x 1 um) carrying
+       IREF, PD swept down from VDD/2 + 0.05 V and back up in
+       steps of 0.5 mV (at 1.2 V)
+     - ``v_low``, ``v_high`` (PD where OUT crosses VDD/2), ``hysteresis_mv``,
+       ``threshold_offset_v`` (V- less VTH), ``reset_margin`` (VR less V+, VR = VDD/2)
    * - ``pd_leak``
      - derived
      - PD swept down from VR in the dark with the latch idle, post script ``benches/pd_leak.py``
@@ -414,6 +434,53 @@ The own rows of the pixel are written in ``signoff/pfm.toml``. The rows at 0.6 V
    * - ``pd_leak_spread``
      - ``pd_leak.ileak_spread_pa``
      - stretch, goal 0.1 pA
+
+Comparator layout
+~~~~~~~~~~~~~~~~~
+
+The comparator X1 (``cells/comparator.yaml``, ``kind: comparator``) is drawn as its own cell of
+9.60 um x 4.20 um, the width of the pixel frame, and LVS compares it with
+``xschem/comparator.sch``. The build netlists that schematic for the cell's SPICE view, so the
+layout and the schematic cannot drift apart without LVS failing. From the bottom edge up it holds
+the VDD rail, the PMOS gate contacts, the PMOS row in the n-well band (MS and MT on one strip, the
+pair MR and MI, the n-tap), load row a, the VSS line, load row b, and MO with the p-tap at the
+left. The upper right of the cell above load row b is left empty for D1.
+
+Each load row is a mirror of the primitive's strip order with ``ratios: [1, 3]``: row a holds MDA
+and the three fingers of MXB (gates A), and row b, drawn in the reverse order, holds the three
+fingers of MXA and MDB (gates B), so that both diodes sit above one another at the ends of the
+rows. The gates of a row are joined by a poly bar on its outer side, and the bar's contact is
+joined to the diode's drain. The pair is the pair primitive's strip with one finger each, drain B,
+gate REF, TAIL, gate IN, drain A. The matched rows carry poly dummy lines
+(``dummies: poly``), because full dummy gates of 1.75 um would not fit the 9.60 um width. The
+nets run on Metal1 except TAIL and A, which cross other drains on Metal2, and OUT, which runs on
+Metal3 from MS to MO at x 0.96 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Place (um)
+   * - IN, REF
+     - Metal1
+     - poly contacts of MI and MR on the row y 0.42
+   * - VBP
+     - Metal1
+     - poly contact of the bar under MS and MT, y 0.42
+   * - OUT
+     - Metal3
+     - x 0.96
+   * - VDD
+     - Metal1
+     - n-tap column, y 0.42, and the rail along the bottom edge
+   * - VSS
+     - Metal2
+     - over the VSS line, y 2.10
+
+``comparator_dc`` instantiates the comparator with the bias cell's reference diode and takes V- and V+ where X1's
+output crosses VDD/2, so its rows ``reset_margin``, ``threshold_offset`` and ``hysteresis`` are
+judged on the extracted comparator (``cell = "comparator"``).
 
 The floorplan of the pixel is planned and checked by ``python -m snopix.floorplan``, which
 places the blocks as the library's device generators draw them in the frame of 20 x 23 tracks

@@ -1,6 +1,7 @@
 """Build a described cell and its 2x2 tile into GDS, SPICE and LEF views."""
 
 import re
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import klayout.db as kdb
 
 from . import describe, tech
 from .describe import DescriptionError
-from .primitives import mirror, pair, photodiode, schmitt, starved_inverter, tap_ring
+from .primitives import comparator, mirror, pair, photodiode, schmitt, starved_inverter, tap_ring
 from .primitives.common import Built
 from .route import Canvas, LayoutError, finish, half, upper, via, wire
 from .views import lef, spice
@@ -18,11 +19,14 @@ GENERATORS = {
     "starved_inverter": starved_inverter,
     "pair": pair,
     "mirror": mirror,
+    "comparator": comparator,
 }
+# cells compared with an xschem schematic rather than a rendered netlist, and drawn without a tile
+DRAWN_SCHEMATIC = ("comparator",)
 SUPPLIES = ("VDD", "VSS")
 
 # LEF pin directions by port name, without a tile's instance suffix (IN_0 is an IN)
-LEF_DIRECTIONS = {"IN": "INPUT", "OUT": "OUTPUT", "VBN": "INPUT", "VBP": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
+LEF_DIRECTIONS = {"IN": "INPUT", "REF": "INPUT", "OUT": "OUTPUT", "VBN": "INPUT", "VBP": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
 @dataclass
@@ -63,12 +67,32 @@ def draw(description):
         raise DescriptionError(description.source, "pitch",
                                f"the drawn cell spans {bbox} rather than the pitch; the content does not fit")
 
+    if description.kind in DRAWN_SCHEMATIC:
+        text = schematic_netlist(description)
+        return Result(description, layout, {description.cell: text}, {description.cell: canvas.pins})
+
     netlists = {description.cell: spice.render(description.kind, description.cell, description.source,
                                                description.devices, dict(description.sizes, **description.matched),
                                                built.ports)}
     tile_name, tile_netlist, tile_pins = tile(layout, canvas, built, description)
     netlists[tile_name] = tile_netlist
     return Result(description, layout, netlists, {description.cell: canvas.pins, tile_name: tile_pins})
+
+
+def schematic_netlist(description):
+    """The netlist of the schematic named by the description, which LVS compares with the layout."""
+    # imported here, so that python -m snopix.schematic does not find itself imported already
+    from . import schematic
+
+    path = Path(description.matched["schematic"])
+    try:
+        with tempfile.TemporaryDirectory(prefix="snopix-build-") as folder:
+            cell, text = schematic.netlist(path, Path(folder))
+    except schematic.SchematicError as error:
+        raise DescriptionError(description.source, "schematic", str(error)) from None
+    if cell != description.cell:
+        raise DescriptionError(description.source, "schematic", f"{path} draws '{cell}', not '{description.cell}'")
+    return text
 
 
 def draw_cell(layout, canvas, description):

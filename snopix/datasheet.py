@@ -25,6 +25,13 @@ SUMMARY = {
         "the aperture, and the PDK's no-fill layers keep metal fill out of the light path. A p-tap "
         "ring at the boundary ties the substrate, which is the diode's anode, to VSS."
     ),
+    "comparator": (
+        "The cell is the pixel's comparator X1. A PMOS pair MI and MR in the VDD well, fed by the tail "
+        "MT from VBP, drives NMOS diode loads MDA and MDB, and cross-coupled NMOS MXA and MXB of three "
+        "times their width give the latch its hysteresis. MO turns A into the output against the "
+        "starved pull-up MS. IN falls past V- (VTH less the offset) to pull OUT low, and must rise past "
+        "V+ to release it. In the pixel IN is PD, REF is VTH and OUT is REL."
+    ),
     "starved_inverter": (
         "The cell is an inverter whose pull-up runs through a starving device (MPS on VBP). Its rising "
         "edge is slow and sets the reset time of the pixel, its falling edge is fast. In the pixel it "
@@ -44,6 +51,14 @@ PORTS = {
     "photodiode": [
         ("PD", "inout", "cathode of D1"),
         ("VSS", "supply", "anode of D1 (the substrate), ring and shield"),
+    ],
+    "comparator": [
+        ("IN", "input", "compared input (PD in the pixel)"),
+        ("REF", "input", "threshold (VTH in the pixel)"),
+        ("OUT", "output", "low while IN is below the threshold (REL in the pixel)"),
+        ("VBP", "input", "gate of the tail MT and of the pull-up MS"),
+        ("VDD", "supply", "1.2 V"),
+        ("VSS", "supply", "ground and substrate"),
     ],
     "starved_inverter": [
         ("IN", "input", "inverter input (S in the pixel)"),
@@ -77,6 +92,7 @@ LIMITATIONS = {
 FIGURES = {
     "schmitt": [("schmitt_levels", "v_low", "V", "run.log"), ("schmitt_levels", "v_high", "V", "run.log")],
     "starved_inverter": [],
+    "comparator": [("comparator_dc", "v_low", "V", "run.log"), ("comparator_dc", "v_high", "V", "run.log")],
     "photodiode": [("photodiode_cap", "c_hand_ff", "fF", "post.log"),
                    ("photodiode_cap", "c_wiring_ff", "fF", "post.log"),
                    ("photodiode_leak", "ileak_03_pa", "pA", "run.log"),
@@ -92,7 +108,15 @@ DEVICE_NAMES = {
     "pfeedback": "feedback PMOS (MP3)",
     "nstarve": "starving NMOS (MNS)",
     "pstarve": "starving PMOS (MPS)",
+    "pair": "pair MI and MR",
+    "load": "load unit (MDA, MDB, each finger of MXA, MXB)",
+    "tail": "tail MT",
+    "pullup": "pull-up MS",
+    "output": "output NMOS MO",
 }
+
+# kinds drawn without a 2x2 tile
+UNTILED = ("comparator",)
 
 
 class DatasheetError(RuntimeError):
@@ -123,8 +147,12 @@ def read_values(path, rows, corners_of=None):
     values = {}
     for record in records:
         if record["row"] in rows:
+            # a row run at one other supply is listed under its corner ("tt vdd=0.6" as tt)
+            key = (record["row"], record["where"].split()[0])
+            if key in values:
+                raise DatasheetError(f"{path} holds two values of {record['row']} at {key[1]}")
             try:
-                values[(record["row"], record["where"])] = float(record["value"])
+                values[key] = float(record["value"])
             except ValueError:
                 raise DatasheetError(f"{path}: '{record['value']}' of {record['row']} is not a number") from None
     for row in rows:
@@ -169,8 +197,11 @@ def render(description, rows, values, run):
         shapes = [(key, f"{size[0]:g}", f"{size[1]:g}") for key, size in description.sizes.items()]
         lines += ["Sizes", "-----", "", "Sizes are given in um.", "", table(["Shape", "W", "L"], shapes), ""]
     width, height = description.pitch
-    lines += [f"The cell is {width:g} um x {height:g} um ({width * height:.2f} um2). Its 2x2 tile "
-              f"``{description.cell}_2x2`` abuts four cells with the upper row mirrored.", ""]
+    area = f"The cell is {width:g} um x {height:g} um ({width * height:.2f} um2)."
+    if kind in UNTILED:
+        lines += [area, ""]
+    else:
+        lines += [f"{area} Its 2x2 tile ``{description.cell}_2x2`` abuts four cells with the upper row mirrored.", ""]
 
     measured = []
     for row in rows:
@@ -184,6 +215,8 @@ def render(description, rows, values, run):
         bound = " and ".join(limit) or "none"
         if row.get("stretch"):
             bound += " (stretch)"
+        if row.get("at"):
+            bound += " at " + ", ".join(f"{name} {value}" for name, value in row["at"].items())
         measured.append([row["name"], row.get("unit", "")] + cells + [bound])
     for bench, name, unit, _ in FIGURES[kind]:
         cells = [f"{values[(f'{bench}.{name}', corner)]:.4g}" for corner in CORNERS]
@@ -192,6 +225,8 @@ def render(description, rows, values, run):
               f"Figures on the extracted layout, from ``{run['command']}`` (signoff {run['version']}), "
               f"verdict {run['verdict']}, at commit {run['commit']} on {run['date']}.", "",
               table(["Row", "Unit"] + CORNERS + ["Limit"], measured), ""]
+    if description.matched.get("ratio"):
+        lines += [f"Each load diode has {description.matched['ratio']} cross-coupled fingers of its unit size.", ""]
     if kind in LIMITATIONS:
         lines += ["Limitations", "-----------", "", LIMITATIONS[kind], ""]
     lines += [".. generated by python -m snopix.datasheet from the description and the run's values; "

@@ -52,16 +52,23 @@ KINDS = {
         "devices": {},
         "required": (),
         "defaults": {},
-        "matched": ("type", "device"),
+        "matched": ("type", "device", "dummies"),
     },
     "mirror": {
         "devices": {},
         "required": (),
         "defaults": {},
-        "matched": ("type", "unit", "ratios"),
+        "matched": ("type", "unit", "ratios", "dummies"),
+    },
+    "comparator": {
+        "devices": {"pair": "pmos", "load": "nmos", "tail": "pmos", "pullup": "pmos", "output": "nmos"},
+        "required": ("pair", "load", "tail", "pullup", "output"),
+        "defaults": {},
+        "values": ("ratio", "schematic"),
     },
 }
 MATCHED_TYPES = ("nmos", "pmos")
+DUMMIES = ("device", "poly")
 
 
 class DescriptionError(ValueError):
@@ -178,7 +185,7 @@ def check(data, source):
     sizes_spec = spec.get("sizes", {})
     for key in data:
         if key not in COMMON_KEYS and key not in spec["devices"] and key not in sizes_spec \
-                and key not in spec.get("matched", ()):
+                and key not in spec.get("matched", ()) and key not in spec.get("values", ()):
             raise DescriptionError(source, key, f"is not a key of a '{kind}' description")
 
     cell = data.get("cell")
@@ -232,6 +239,8 @@ def check(data, source):
     matched = {}
     if "matched" in spec:
         devices, matched = check_matched(source, kind, data, guard_ring)
+    if "values" in spec:
+        matched = check_values(source, data)
 
     return Description(cell, kind, pitch, guard_ring, pin_side, devices, source, dict(data), sizes, matched)
 
@@ -250,11 +259,15 @@ def check_matched(source, kind, data, guard_ring):
                                "under NW.b1 (1.8 um) from the next cell's well, which DRC takes as another net; "
                                "use ntap or double")
 
+    dummies = data.get("dummies", "device")
+    if dummies not in DUMMIES:
+        raise DescriptionError(source, "dummies", f"{dummies!r} is not one of {', '.join(DUMMIES)}")
+
     if kind == "pair":
         if "device" not in data:
             raise DescriptionError(source, "device", "is missing")
         device = check_device(source, "device", device_type, data["device"])
-        return {"device": device}, {"type": device_type, "units": [device["fingers"]] * 2}
+        return {"device": device}, {"type": device_type, "units": [device["fingers"]] * 2, "dummies": dummies}
 
     if "unit" not in data:
         raise DescriptionError(source, "unit", "is missing")
@@ -282,7 +295,22 @@ def check_matched(source, kind, data, guard_ring):
         listed = ":".join(str(count) for count in units)
         raise DescriptionError(source, "ratios", f"{listed} gives {len(odd)} devices an odd finger count, and the "
                                "interdigitated strip can hold only two; make all but two of them even")
-    return {"unit": unit}, {"type": device_type, "units": units}
+    return {"unit": unit}, {"type": device_type, "units": units, "dummies": dummies}
+
+
+def check_values(source, data):
+    """The comparator's load ratio and the schematic that its layout is compared with."""
+    ratio = data.get("ratio")
+    if ratio is None:
+        raise DescriptionError(source, "ratio", "is missing")
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+        raise DescriptionError(source, "ratio", f"must be a whole number of cross-coupled fingers, not {ratio!r}")
+    schematic = data.get("schematic")
+    if schematic is None:
+        raise DescriptionError(source, "schematic", "is missing")
+    if not isinstance(schematic, str) or not schematic.endswith(".sch"):
+        raise DescriptionError(source, "schematic", f"must name an xschem schematic (.sch), not {schematic!r}")
+    return {"ratio": ratio, "schematic": schematic}
 
 
 def check_size(source, key, value, minimum_of=None):

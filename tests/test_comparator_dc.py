@@ -4,17 +4,13 @@ from standin_run import ROOT, figures, run
 
 DECK = (ROOT / "benches" / "comparator_dc.sp").read_text()
 
-# a pixel whose comparator is a behavioural latch with set thresholds, and a bias cell that does nothing
+# a behavioural latch with set thresholds in place of the comparator; OUT is high above the trip level
 FAKE = """\
-.subckt pfm_pixel PD VR VTH VBP ROW COL VDD VSS
-btrip trip VSS v = LOW + SPAN * v(rst) / v(vdd)
-brst rst VSS v = v(vdd) / 2 * (1 + tanh((v(trip) - v(pd)) / 0.2m))
-rpd PD VSS 1g
-.ends pfm_pixel
-.subckt pfm_bias VBP VBN VDD VSS
-rbp VBP VDD 1meg
-rbn VBN VSS 1meg
-.ends pfm_bias
+.subckt comparator IN REF OUT VBP VDD VSS
+btrip trip VSS v = LOW + SPAN * (1 - v(out) / v(vdd))
+bout out VSS v = v(vdd) / 2 * (1 + tanh((v(in) - v(trip)) / 0.2m))
+rin IN VSS 1g
+.ends comparator
 """
 
 

@@ -103,3 +103,17 @@ def test_a_row_of_fewer_corners(tmp_path):
     write_values(path, [("hand", "ss_cold", "0.4")])
     with pytest.raises(DatasheetError, match="hand at tt"):
         datasheet.read_values(path, ["hand"], {"hand": ["tt"]})
+
+
+def test_a_row_at_another_supply_is_listed_under_its_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, [("hysteresis_low_supply", f"{corner} vdd=0.6", "0.09") for corner in CORNERS])
+    values = datasheet.read_values(path, ["hysteresis_low_supply"])
+    assert values[("hysteresis_low_supply", "ff_hot")] == 0.09
+
+
+def test_two_values_at_one_corner_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, full("hysteresis") + [("hysteresis", "tt vdd=0.6", "0.09")])
+    with pytest.raises(DatasheetError, match="two values of hysteresis at tt"):
+        datasheet.read_values(path, ["hysteresis"])

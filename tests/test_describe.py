@@ -6,7 +6,7 @@ import yaml
 import snopix
 from description_cases import assert_refused, case, empty, written
 from snopix import describe
-from snopix.build import build_file
+from snopix.build import DRAWN_SCHEMATIC, build_file
 from snopix.describe import DescriptionError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,7 +34,7 @@ REFUSED_ON_LOAD = [
     ("fingers_zero", "nmos.fingers", "must be a whole number of at least 1, not 0"),
     ("fingers_fraction", "nmos.fingers", "must be a whole number of at least 1, not 1.5"),
     ("fingers_true", "nmos.fingers", "must be a whole number of at least 1, not True"),
-    ("unknown_kind", "kind", "'comparator' is not a known kind"),
+    ("unknown_kind", "kind", "'bandgap' is not a known kind"),
     ("unknown_guard_ring", "guard_ring", "'triple' is not one of none, ptap, ntap, double"),
     ("unknown_pin_side", "pin_side", "'centre' is not one of left, right, top, bottom"),
     ("photodiode_guard_ring_none", "guard_ring", "a 'photodiode' needs one of ptap, double, not 'none'"),
@@ -53,6 +53,12 @@ REFUSED_ON_LOAD = [
     ("mirror_unit_fingers", "unit.fingers", "is set by the ratios"),
     ("mirror_width_below", "unit.w", "0.145 um is below the kit minimum of 0.15 um"),
     ("mirror_single", "ratios", "must list the reference and at least one output"),
+    ("pair_dummies_none", "dummies", "'none' is not one of device, poly"),
+    ("comparator_ratio_fraction", "ratio", "must be a whole number of cross-coupled fingers, not 2.5"),
+    ("comparator_ratio_zero", "ratio", "must be a whole number of cross-coupled fingers, not 0"),
+    ("comparator_load_length_below", "load.l", "0.125 um is below the kit minimum of 0.13 um"),
+    ("comparator_no_schematic", "schematic", "is missing"),
+    ("comparator_schematic_netlist", "schematic", "must name an xschem schematic (.sch), not 'xschem/comparator.spice'"),
 ]
 
 # accepted by the checker, refused when drawn
@@ -64,6 +70,13 @@ REFUSED_ON_BUILD = [
     ("pair_length_short", "device.l", "0.425 um leaves 0.4 um between a gate column and a diffusion column"),
     ("pair_pitch_short", "pitch", "the pitch width is 0.02 um short of the devices"),
     ("mirror_height_short", "pitch", "the pitch height is 0.42 um short of the devices"),
+    ("mirror_dummies_poly_narrow", "pitch", "the pitch width is 0.33 um short of the devices"),
+    ("comparator_ratio_even", "ratio", "a diode and 2 cross-coupled fingers make an odd row"),
+    ("comparator_pair_fingers", "pair.fingers", "the comparator draws pair with one finger"),
+    ("comparator_pitch_narrow", "pitch", "the pitch width is 0.30 um short of the load rows"),
+    ("comparator_pitch_low", "pitch", "the pitch height is 0.35 um short of the rows"),
+    ("comparator_schematic_other", "schematic", "xschem/pfm_bias.sch draws 'pfm_bias', not 'comparator_schematic_other'"),
+    ("comparator_schematic_missing", "schematic", "xschem/no_such_cell.sch: no such schematic"),
 ]
 
 ACCEPTED = [
@@ -89,6 +102,9 @@ ACCEPTED = [
     "odd_length",
     "pair_length_shortest",
     "mirror_two_odd",
+    "mirror_dummies_poly",
+    "comparator_ratio_even",
+    "comparator_pitch_low",
 ]
 
 BUILT = [
@@ -109,6 +125,7 @@ BUILT = [
     "schmitt_feedback2",
     "pair_length_shortest",
     "mirror_two_odd",
+    "mirror_dummies_poly",
 ]
 
 
@@ -157,8 +174,10 @@ def test_accepted_writes_cell_and_tile(name, tmp_path):
 
 @pytest.mark.parametrize("path", sorted(CELLS.glob("*.yaml")), ids=lambda path: path.stem)
 def test_library_cells_build(path, tmp_path):
-    build_file(path, tmp_path)
-    assert len(written(tmp_path)) == 6
+    result = build_file(path, tmp_path)
+    # a cell with a drawn schematic has no tile
+    assert len(written(tmp_path)) == 3 * len(result.cells)
+    assert len(result.cells) == (1 if result.description.kind in DRAWN_SCHEMATIC else 2)
 
 
 # no pitch can line up input gates of unequal length

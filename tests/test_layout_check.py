@@ -170,9 +170,10 @@ def test_missing_kit_fails(cases, monkeypatch):
 
 @pytest.mark.parametrize("path", sorted(CELLS.glob("*.yaml")), ids=lambda path: path.stem)
 def test_library_cells_pass(path, tmp_path):
-    build_file(path, tmp_path)
+    result = build_file(path, tmp_path)
     built = sorted((tmp_path / "gds").glob("*.gds"))
-    assert [gds.stem for gds in built] == [path.stem, f"{path.stem}_2x2"]
+    assert [gds.stem for gds in built] == sorted(result.cells)
+    assert result.cells[0] == path.stem
     for gds in built:
         assert layout_check.check(gds, CELLS) == [], gds.name
 

@@ -4,8 +4,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from snopix import route, tech
-from snopix.build import build_file
+from snopix import describe, route, tech
+from snopix.build import DRAWN_SCHEMATIC, build_file
 from snopix.route import Canvas
 from snopix.views import lef
 from snopix.views.lef import LefError, lef_text
@@ -290,7 +290,9 @@ def library(tmp_path_factory):
 def library_cells():
     names = []
     for path in DESCRIPTIONS:
-        names += [path.stem, f"{path.stem}_2x2"]
+        names.append(path.stem)
+        if describe.load(path).kind not in DRAWN_SCHEMATIC:
+            names.append(f"{path.stem}_2x2")
     return names
 
 
@@ -321,7 +323,7 @@ def test_library_cell(cell, library):
 def test_library_directions(cell, library):
     _, first, _ = library
     pins = parse((first / "lef" / f"{cell}.lef").read_text())["pins"]
-    inputs = {"IN", "VBN", "VBP"}
+    inputs = {"IN", "REF", "VBN", "VBP"}
     for port, pin in pins.items():
         base = re.sub(r"_\d+$", "", port)
         direction = "INPUT" if base in inputs else "OUTPUT" if base == "OUT" else "INOUT"

@@ -112,3 +112,10 @@ def test_call_refused(tmp_path):
                      pitch=[8.16, 4.20])
     assert_refused(error, "<call>", "device.fingers", "not 0")
     assert empty(tmp_path)
+
+
+def test_poly_dummies_leave_no_dummy_devices(tmp_path):
+    result = build_file(ROOT / "tests" / "cases" / "descriptions" / "mirror_dummies_poly.yaml", tmp_path)
+    netlist = result.netlists["mirror_dummies_poly"]
+    assert "XMDL" not in netlist and "XMDR" not in netlist
+    assert "XMO1 OUT1 REF S VSS sg13_lv_nmos w=0.9u l=1.75u ng=3" in netlist

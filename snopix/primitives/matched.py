@@ -3,7 +3,7 @@ at both ends, and every net brought out on Metal2 tracks beside the strip."""
 
 from .. import tech
 from ..devices import Diffusion, Gate, Strip, contact_to_gate, gate_to_row, pad_size, place
-from ..route import LayoutError, grid_x, grid_y, half, poly_contact, rule, snap_up, via, wire
+from ..route import LayoutError, grid_x, grid_y, half, poly_contact, rule, snap_up, upper, via, wire
 from .common import Built, nm_size
 from .rows import draw_frame, margin, plan_rows, well_margin
 
@@ -58,7 +58,35 @@ def dummy(kind, size, supply, name):
     return Strip(kind, [Diffusion(supply), Gate(name, supply, size.width, size.length), Diffusion(supply)])
 
 
-def layout(canvas, device_type, device, units, names, gate_nets, drain_nets, ports, pitch, key):
+def dummy_poly(canvas, strip, side):
+    """A poly line on field beside a strip end, at the gate pitch, as tall as the gates."""
+    low, high = dummy_span(strip)
+    line = dummy_width(strip)
+    if side == "left":
+        right = strip.left - rule("Gat_d")
+        canvas.box("GatPoly", right - line, low, right, high)
+    else:
+        left = strip.right + rule("Gat_d")
+        canvas.box("GatPoly", left, low, left + line, high)
+
+
+def dummy_span(strip):
+    gate = strip.gates[0]
+    return strip.centre_y - half(gate.width) - rule("Gat_c"), strip.centre_y + upper(gate.width) + rule("Gat_c")
+
+
+def dummy_width(strip):
+    """At least Gat.a, and wide enough for the minimum poly area (Gat.e) at the gates' height."""
+    gate = strip.gates[0]
+    tall = gate.width + 2 * rule("Gat_c")
+    return max(rule("Gat_a"), snap_up(-(-int(tech.rule("Gat_e") * 1e6) // tall), 10))
+
+
+def dummy_room(strip):
+    return rule("Gat_d") + dummy_width(strip)
+
+
+def layout(canvas, device_type, device, units, names, gate_nets, drain_nets, ports, pitch, key, dummies="device"):
     """Draw the strip and its tracks; the nets are routed in the order of ports."""
     size = nm_size(device)
     kind = "n" if device_type == "nmos" else "p"
@@ -78,14 +106,21 @@ def layout(canvas, device_type, device, units, names, gate_nets, drain_nets, por
     right = dummy(kind, size, supply, "MDR")
 
     edge = margin() if kind == "n" else well_margin()
-    place(left, edge)
-    place(strip, left.right + rule("Act_b"))
-    place(right, strip.right + rule("Act_b"))
     width, height = pitch
-    if right.right + edge > width:
-        raise LayoutError(f"the pitch width is {(right.right + edge - width) / 1000:.2f} um short of the devices")
+    if dummies == "poly":
+        # poly lines on field in place of dummy devices, where a row has no room for them
+        place(strip, edge + dummy_room(strip))
+        strips = [strip]
+        end = strip.right + dummy_room(strip)
+    else:
+        place(left, edge)
+        place(strip, left.right + rule("Act_b"))
+        place(right, strip.right + rule("Act_b"))
+        strips = [left, strip, right]
+        end = right.right
+    if end + edge > width:
+        raise LayoutError(f"the pitch width is {(end + edge - width) / 1000:.2f} um short of the devices")
 
-    strips = [left, strip, right]
     rows = plan_rows(width, height, strips, strips)
     if kind == "n":
         # no n-well without PMOS: DRC would see it as a net of its own beside the next cell's well
@@ -101,7 +136,13 @@ def layout(canvas, device_type, device, units, names, gate_nets, drain_nets, por
     for gate in strip.gates:
         gate_to_row(canvas, gate, strip, first)
         poly_contact(canvas, gate.centre, first, horizontal=False)
-    for end, outer in ((left, left.items[0]), (right, right.items[-1])):
+    if dummies == "poly":
+        dummy_poly(canvas, strip, "left")
+        dummy_poly(canvas, strip, "right")
+    for end in strips:
+        if end is strip:
+            continue
+        outer = end.items[0] if end is left else end.items[-1]
         gate = end.gates[0]
         gate_to_row(canvas, gate, end, first)
         poly_contact(canvas, gate.centre, first, horizontal=False)

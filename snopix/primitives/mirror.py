@@ -13,4 +13,4 @@ def layout(canvas, sizes, pitch):
     outputs = [f"OUT{index}" for index in range(1, len(units))]
     names = ["MR"] + [f"MO{index}" for index in range(1, len(units))]
     return matched.layout(canvas, sizes["type"], sizes["unit"], units, names, ["REF"] * len(units),
-                          ["REF"] + outputs, ports(units), pitch, "unit")
+                          ["REF"] + outputs, ports(units), pitch, "unit", sizes["dummies"])

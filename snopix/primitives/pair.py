@@ -9,4 +9,4 @@ PORTS = ["D_A", "D_B", "G_A", "G_B", "S"]
 def layout(canvas, sizes, pitch):
     units = sizes["units"]
     return matched.layout(canvas, sizes["type"], sizes["device"], units, ["MA", "MB"], ["G_A", "G_B"],
-                          ["D_A", "D_B"], PORTS, pitch, "device")
+                          ["D_A", "D_B"], PORTS, pitch, "device", sizes["dummies"])

@@ -1,5 +1,5 @@
 cell: unknown_kind
-kind: comparator
+kind: bandgap
 nmos: {w: 0.30, l: 0.50}
 pmos: {w: 0.30, l: 0.50}
 starve: {w: 0.15, l: 1.00}

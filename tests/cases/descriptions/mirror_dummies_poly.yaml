@@ -1,0 +1,8 @@
+cell: mirror_dummies_poly
+kind: mirror
+type: nmos
+unit: {w: 0.30, l: 1.75}
+ratios: [1, 3]
+dummies: poly
+pitch: [9.60, 4.20]
+guard_ring: none
