@@ -565,7 +565,8 @@ failed.
      - the shield does not cover the cell, has other than one hole per cell, or the hole differs
        from the described size, from a rectangle, or from the diode's centre, or leaves the diode
    * - ``light path``
-     - metal or fill other than the shield overlaps the aperture, or a no-fill layer misses it
+     - metal, GatPoly or fill other than the shield overlaps the aperture, or a no-fill layer
+       misses it
 
 Views
 -----

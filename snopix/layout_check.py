@@ -13,7 +13,8 @@ Failure = namedtuple("Failure", "rule what")
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 # fill shapes on a metal's filler datatype block light as well as drawn ones
-LIGHT_BLOCKERS = [name for name in METALS if name != "Metal5"] + [name + ".filler" for name in METALS]
+LIGHT_BLOCKERS = ([name for name in METALS if name != "Metal5"] + [name + ".filler" for name in METALS]
+                  + ["GatPoly", "GatPoly.filler"])
 NO_FILL = ["NoMetFiller"] + [name + ".nofill" for name in METALS]
 RING_SUPPLIES = {"ptap": "VSS", "ntap": "VDD"}
 APERTURE_KINDS = ("photodiode",)

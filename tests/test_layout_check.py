@@ -29,6 +29,7 @@ CLEAN = [
     "pin_on_metal_edge",
     "metal3_touching",
     "nometfiller_exact",
+    "gatpoly_clear_5nm",
     "bare",
 ]
 
@@ -113,6 +114,7 @@ FAULTS = {
     "metal3_overlap_1nm": [("light path", f"Metal3 overlaps {APERTURE} {CENTRE}")],
     "no_nometfiller": [("light path", f"NoMetFiller does not cover {APERTURE} {CENTRE}")],
     "nometfiller_short_1nm": [("light path", f"NoMetFiller does not cover {APERTURE} {CENTRE}")],
+    "gatpoly_overlap_5nm": [("light path", f"GatPoly overlaps {APERTURE} {CENTRE}")],
     # input
     "garbled": [("input", "cannot be read as a layout (Stream has unknown format")],
     "empty": [("input", "cannot be read as a layout")],
@@ -129,7 +131,7 @@ FAULTS = {
 }
 for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
     FAULTS[f"missing_{layer}_nofill"] = [("light path", f"{layer}.nofill does not cover {APERTURE} {CENTRE}")]
-for layer in ("Metal1", "Metal2", "Metal4", "TopMetal1", "TopMetal2", "Metal3.filler"):
+for layer in ("Metal1", "Metal2", "Metal4", "TopMetal1", "TopMetal2", "Metal3.filler", "GatPoly", "GatPoly.filler"):
     FAULTS["blocker_" + layer.replace(".", "_")] = [("light path", f"{layer} overlaps {APERTURE} {CENTRE}")]
 
 

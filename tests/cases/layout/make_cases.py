@@ -20,7 +20,7 @@ APERTURE = kdb.Box(3090, 3030, 4590, 4530)
 NO_FILL_BOX = kdb.Box(2140, 2080, 5540, 5480)
 NO_FILL = ["NoMetFiller"] + [f"{metal}.nofill" for metal in
                              ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")]
-BLOCKERS = ["Metal1", "Metal2", "Metal4", "TopMetal1", "TopMetal2", "Metal3.filler"]
+BLOCKERS = ["Metal1", "Metal2", "Metal4", "TopMetal1", "TopMetal2", "Metal3.filler", "GatPoly", "GatPoly.filler"]
 
 # kind, distance of the tap's inner and outer edge from the cell edge, label point
 RINGS = [("ptap", 0, 500, (1920, 420)), ("ntap", 1100, 1900, (1440, 3780))]
@@ -239,6 +239,8 @@ def cases():
         "nometfiller_short_1nm": {"no_fill": {"NoMetFiller": kdb.Box(APERTURE.left + 1, APERTURE.bottom,
                                                                      APERTURE.right, APERTURE.top)}},
         "nometfiller_exact": {"no_fill": {"NoMetFiller": APERTURE}},
+        "gatpoly_overlap_5nm": {"shapes": [("GatPoly", kdb.Box(1000, below - 200, WIDTH - 1000, below + 5))]},
+        "gatpoly_clear_5nm": {"shapes": [("GatPoly", kdb.Box(1000, below - 200, WIDTH - 1000, below - 5))]},
     }
     for layer in NO_FILL[1:]:
         table["missing_" + layer.replace(".", "_")] = {"no_fill": {layer: None}}
