@@ -227,7 +227,9 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        the PDK's rules comes before the layout, on the sizes that the schematic benches prove.
      - ``snopix.floorplan`` places the blocks as the device generators draw them, ties and wells
        included, and finds 38.38 um2 of the frame left for routing with the schematic's sizes
-       (report "Floorplan of the PFM pixel"). ``pixel_area`` on the layout is not built yet.
+       (report "Floorplan of the PFM pixel"). The comparator's layout, ties and well band
+       included, is 9.60 um x 4.20 um (``comparator.area_um2`` 40.32 um2 in the sign-off run).
+       ``pixel_area`` on the layout is not built yet.
    * - 18
      - ``tool:`` rows block every release
      - medium
@@ -264,7 +266,9 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        gates. Only the n-well and the supply rail may reach that edge.
      - The ``frame`` check of ``snopix.floorplan``: the PMOS Activ starts at 0.27 um with its end
        caps on the inner side, and only the VDD rail and the n-well reach the shared edge.
-       ``pitch`` of ``snopix check`` and DRC of the mirrored pixel tile wait for the layout.
+       In the comparator's layout only the n-well, the VDD rail and the outline lie within
+       0.09 um of that edge (``tests/test_comparator_layout.py``), and the PMOS gate contacts
+       sit 0.27 um above it. DRC of the mirrored pixel tile waits for the pixel layout.
    * - 23
      - The keep-out covered the whole diode, so its cathode could not be contacted
      - medium
@@ -323,3 +327,33 @@ numbered apart from the review findings.
      - ``benches/study/mismatch_samples.py``, report on the pixel schematic.
      - margin recorded
 
+Cases found on the comparator layout
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30 12
+
+   * - No.
+     - Case
+     - Finding and rule
+     - Covered by
+     - Status
+   * - C1
+     - Dummy gates do not fit the load rows
+     - Four load fingers of 1.75 um with their contacts take 8.82 um, and a dummy gate with its
+       own contact at each end would bring a row to 13.08 um against the 9.60 um frame. The pair
+       and mirror strips take ``dummies: poly``, a poly line on field Gat.d from each strip end,
+       which keeps the poly pitch at the end fingers for 0.20 um a side.
+     - ``tests/test_comparator_layout.py`` (six dummy lines), the sweep cases
+       ``sweep_mirror_poly`` and ``sweep_pair_poly`` through DRC and LVS, and
+       ``mirror_dummies_poly_narrow`` refused one grid step too narrow.
+     - drawn; the diffusion length beyond the end fingers is not matched
+   * - C2
+     - Forty samples of V- disagree between the schematic and the extracted comparator
+     - Seeds 1 to 40 give sigma of V- of 15.3 mV on the schematic and 8.93 mV on the extracted
+       comparator. Over 1000 samples they give 12.11 mV and 11.42 mV, and the schematic with
+       its ng=3 loads split into single fingers gives 12.49 mV. The 40-sample gap is the scatter
+       of the estimate under a different assignment of draws to devices.
+     - ``benches/study/finger_mismatch.py``, report "Comparator layout".
+     - explained

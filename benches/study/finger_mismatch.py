@@ -20,23 +20,38 @@ SPICEINIT = MODELS.parent / ".spiceinit"
 SPLIT = re.compile(r"^(X\w+) (\S+ \S+ \S+ \S+) (sg13_lv_nmos) w=(\S+)u l=(\S+)u ng=(\d+) m=1$")
 
 
-def netlists(extracted):
-    comparator = (ROOT / "build" / "spice" / "comparator.spice").read_text()
-    split = []
-    for line in comparator.splitlines():
+def split_fingers(netlist):
+    """The netlist with every NMOS of several fingers written as that many devices of one."""
+    lines = []
+    for line in netlist.splitlines():
         match = SPLIT.match(line)
         if match and int(match[6]) > 1:
             name, nodes, model, width, length, fingers = match.groups()
             unit = float(width) / int(fingers)
-            split += [f"{name}_{index} {nodes} {model} w={unit:g}u l={length}u ng=1 m=1" for index in range(int(fingers))]
+            lines += [f"{name}_{index} {nodes} {model} w={unit:g}u l={length}u ng=1 m=1" for index in range(int(fingers))]
         else:
-            split.append(line)
-    if split == comparator.splitlines():
+            lines.append(line)
+    if lines == netlist.splitlines():
         raise SystemExit("finger_mismatch: the comparator holds no device of several fingers")
-    found = {"schematic": comparator, "split": "\n".join(split) + "\n"}
+    return "\n".join(lines) + "\n"
+
+
+def netlists(extracted):
+    comparator = (ROOT / "build" / "spice" / "comparator.spice").read_text()
+    found = {"schematic": comparator, "split": split_fingers(comparator)}
     if extracted:
         found["extracted"] = extracted.read_text()
     return found
+
+
+def levels(text, folder):
+    figures = dict(re.findall(r"^(v_low|v_high)\s+=\s+(\S+)", text, re.M))
+    if len(figures) != 2:
+        raise SystemExit(f"finger_mismatch: {folder} gave no v_low and v_high")
+    try:
+        return float(figures["v_low"]), float(figures["v_high"])
+    except ValueError:
+        raise SystemExit(f"finger_mismatch: {folder} printed levels that are not numbers") from None
 
 
 def deck_body():
@@ -53,10 +68,9 @@ def run(job):
                                    + ".include cells.spice\n" + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    figures = dict(re.findall(r"^(v_low|v_high)\s+=\s+(\S+)", result.stdout, re.M))
-    if result.returncode or len(figures) != 2:
-        raise SystemExit(f"finger_mismatch: {folder} gave no v_low and v_high (exit {result.returncode})")
-    return float(figures["v_low"]), float(figures["v_high"])
+    if result.returncode:
+        raise SystemExit(f"finger_mismatch: ngspice stopped with {result.returncode} in {folder}")
+    return levels(result.stdout, folder)
 
 
 def main():
