@@ -11,7 +11,7 @@ Switching levels
 ----------------
 
 ``comparator_dc`` on the extracted comparator, from ``signoff run signoff/pfm.toml`` on the tree
-of commit f259992 (verdict ``SIGNOFF OPEN``, every failure on ``signoff/pending``). VTH is
+of commit 9814fb4 (verdict ``SIGNOFF OPEN``, every failure on ``signoff/pending``). VTH is
 0.30 V and VR is 0.60 V.
 
 .. list-table::
