@@ -33,11 +33,23 @@ signoff: cells
 # the generators over the size cases of the tests, judged by DRC and LVS
 sweep: $(VENV)/installed
 	rm -rf build/sweep
+	$(MAKE) --no-print-directory $(DOUBLE)/pfm_pixel_double_pd.yaml
 	$(BIN)/python -m snopix.sweep --out build/sweep --required $(DESCRIPTIONS) tests/cases/sweep/*.yaml \
-		--optional tests/cases/descriptions/*.yaml
+		$(DOUBLE)/pfm_pixel_double_pd.yaml --optional tests/cases/descriptions/*.yaml
 	$(SNOPIX) check --cells build/sweep/cells build/sweep/gds/*.gds
 	signoff run build/sweep/sweep.toml --only drc
 	signoff run build/sweep/sweep_lvs.toml --only lvs
+
+# the pixel of the double_pd_area fault, as a sweep case that must build clean through DRC and LVS
+DOUBLE := build/sweep/double
+$(DOUBLE)/pfm_pixel_double_pd.yaml: cells/pfm_pixel.yaml xschem/pfm_pixel.sch tests/faults/double_pd_area.patch
+	mkdir -p $(DOUBLE)/cells $(DOUBLE)/xschem
+	cp cells/pfm_pixel.yaml $(DOUBLE)/cells/
+	cp xschem/pfm_pixel.sch $(DOUBLE)/xschem/
+	patch -s -d $(DOUBLE) -p1 < tests/faults/double_pd_area.patch
+	cp $(DOUBLE)/xschem/pfm_pixel.sch $(DOUBLE)/pfm_pixel_double_pd.sch
+	sed -e 's/^cell: pfm_pixel$$/cell: pfm_pixel_double_pd/' \
+		-e 's#^schematic: .*#schematic: $(DOUBLE)/pfm_pixel_double_pd.sch#' $(DOUBLE)/cells/pfm_pixel.yaml > $@
 
 bench: $(VENV)/installed
 	$(BIN)/python -m snopix.benchmark $(DESCRIPTIONS)

@@ -229,7 +229,7 @@ PFM pixel
 ---------
 
 The pixel integrates the photocurrent on D1 and resets it whenever PD falls to the comparator's
-lower threshold V-. D1 (a dantenna of 4.075 um x 4.075 um) is reset to VR through two NMOS in
+lower threshold V-. D1 (a dantenna of 4.08 um x 4.08 um, so that the 1.5 um aperture centres on it on the 5 nm grid) is reset to VR through two NMOS in
 series, M1A and M1B, whose gates are driven by RST. The comparator X1 compares PD with the
 external threshold VTH. Its PMOS pair sits in the VDD n-well and is fed from a 200 nA tail, its
 NMOS diode loads carry cross-coupled devices of three times their width, and its output NMOS MO

@@ -9,7 +9,7 @@ import klayout.db as kdb
 
 from . import describe, tech
 from .describe import DescriptionError
-from .primitives import comparator, mirror, pair, photodiode, schmitt, starved_inverter, tap_ring
+from .primitives import comparator, mirror, pair, photodiode, pixel, schmitt, starved_inverter, tap_ring
 from .primitives.common import Built
 from .route import Canvas, LayoutError, finish, half, upper, via, wire
 from .views import lef, spice
@@ -21,12 +21,17 @@ GENERATORS = {
     "mirror": mirror,
     "comparator": comparator,
 }
-# cells compared with an xschem schematic rather than a rendered netlist, and drawn without a tile
-DRAWN_SCHEMATIC = ("comparator",)
+# cells compared with an xschem schematic rather than a rendered netlist; of these only the
+# pixel gets a tile, which the array repeats
+DRAWN_SCHEMATIC = ("comparator", "pfm_pixel")
+TILED_SCHEMATIC = ("pfm_pixel",)
+# cells that place other cells, whose metal islands are judged with the placed cells' shapes
+HIERARCHICAL = ("pfm_pixel",)
 SUPPLIES = ("VDD", "VSS")
 
 # LEF pin directions by port name, without a tile's instance suffix (IN_0 is an IN)
-LEF_DIRECTIONS = {"IN": "INPUT", "REF": "INPUT", "OUT": "OUTPUT", "VBN": "INPUT", "VBP": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
+LEF_DIRECTIONS = {"IN": "INPUT", "REF": "INPUT", "OUT": "OUTPUT", "VBN": "INPUT", "VBP": "INPUT", "VDD": "INOUT", "VSS": "INOUT",
+                  "VR": "INPUT", "VTH": "INPUT", "ROW": "INPUT", "COL": "OUTPUT"}
 
 
 @dataclass
@@ -58,7 +63,9 @@ def draw(description):
     canvas = Canvas(layout, description.cell)
     try:
         built = draw_cell(layout, canvas, description)
-        finish(canvas)
+        finish(canvas, hierarchy=description.kind in HIERARCHICAL)
+        if description.kind == "pfm_pixel":
+            pixel.check_keep_out(canvas, built.rows["keep_out"])
     except LayoutError as error:
         raise DescriptionError(description.source, error.key, str(error)) from None
     bbox = canvas.cell.bbox()
@@ -69,7 +76,12 @@ def draw(description):
 
     if description.kind in DRAWN_SCHEMATIC:
         text = schematic_netlist(description)
-        return Result(description, layout, {description.cell: text}, {description.cell: canvas.pins})
+        netlists, pins = {description.cell: text}, {description.cell: canvas.pins}
+        if description.kind in TILED_SCHEMATIC:
+            tile_name, tile_netlist, tile_pins = tile(layout, canvas, built, description)
+            netlists[tile_name] = tile_netlist
+            pins[tile_name] = tile_pins
+        return Result(description, layout, netlists, pins)
 
     netlists = {description.cell: spice.render(description.kind, description.cell, description.source,
                                                description.devices, dict(description.sizes, **description.matched),
@@ -102,6 +114,8 @@ def draw_cell(layout, canvas, description):
         return tap_ring.layout(canvas, pitch, description.guard_ring, inner)
     if kind == "photodiode":
         return photodiode.layout(canvas, description, pitch)
+    if kind == "pfm_pixel":
+        return pixel.layout(canvas, description, pitch)
     generator = GENERATORS[kind]
     sizes = dict(description.devices, **description.matched)
     if description.guard_ring == "none":

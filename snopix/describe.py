@@ -66,6 +66,14 @@ KINDS = {
         "defaults": {},
         "values": ("ratio", "schematic"),
     },
+    "pfm_pixel": {
+        "devices": {"reset": "nmos", "inverter_p": "pmos", "inverter_n": "nmos", "pulldown": "nmos",
+                    "select": "nmos"},
+        "required": ("reset", "inverter_p", "inverter_n", "pulldown", "select"),
+        "defaults": {},
+        "sizes": {"diode": "dantenna", "aperture": None},
+        "values": ("comparator", "schematic", "keep_out"),
+    },
 }
 MATCHED_TYPES = ("nmos", "pmos")
 DUMMIES = ("device", "poly")
@@ -240,7 +248,7 @@ def check(data, source):
     if "matched" in spec:
         devices, matched = check_matched(source, kind, data, guard_ring)
     if "values" in spec:
-        matched = check_values(source, data)
+        matched = check_pixel_values(source, data) if kind == "pfm_pixel" else check_values(source, data)
 
     return Description(cell, kind, pitch, guard_ring, pin_side, devices, source, dict(data), sizes, matched)
 
@@ -311,6 +319,34 @@ def check_values(source, data):
     if not isinstance(schematic, str) or not schematic.endswith(".sch"):
         raise DescriptionError(source, "schematic", f"must name an xschem schematic (.sch), not {schematic!r}")
     return {"ratio": ratio, "schematic": schematic}
+
+
+def check_schematic(source, data):
+    schematic = data.get("schematic")
+    if schematic is None:
+        raise DescriptionError(source, "schematic", "is missing")
+    if not isinstance(schematic, str) or not schematic.endswith(".sch"):
+        raise DescriptionError(source, "schematic", f"must name an xschem schematic (.sch), not {schematic!r}")
+    return schematic
+
+
+def check_pixel_values(source, data):
+    """The pixel's schematic, the comparator description that it places, and the margin of the
+    light-path keep-out around the aperture."""
+    schematic = check_schematic(source, data)
+    inner = data.get("comparator")
+    if inner is None:
+        raise DescriptionError(source, "comparator", "is missing")
+    if not isinstance(inner, str) or not inner.endswith(".yaml"):
+        raise DescriptionError(source, "comparator", f"must name a comparator description (.yaml), not {inner!r}")
+    if "keep_out" not in data:
+        raise DescriptionError(source, "keep_out", "is missing")
+    margin = _number(source, "keep_out", data["keep_out"])
+    if margin < 0:
+        raise DescriptionError(source, "keep_out", f"{margin:g} um is not a margin")
+    if not _on_grid(margin, tech.MANUFACTURING_GRID):
+        raise DescriptionError(source, "keep_out", f"{margin:g} um is not on the 5 nm grid")
+    return {"schematic": schematic, "comparator": inner, "keep_out": margin}
 
 
 def check_size(source, key, value, minimum_of=None):

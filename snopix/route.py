@@ -161,18 +161,24 @@ def via_stack(canvas, bottom, top, x, y, horizontal=True):
 
 
 
-def fix_min_area(canvas, metal, area_rule, space_rule):
+def fix_min_area(canvas, metal, area_rule, space_rule, hierarchy=False):
     """Grow every island of a metal that is under the minimum area, along x where there is
-    room and else along y, never closer than the spacing rule to another island."""
+    room and else along y, never closer than the spacing rule to another island. With
+    hierarchy, islands are judged with the shapes of the sub-cells, and only those that hold
+    the cell's own shapes are grown."""
     minimum = tech.rule(area_rule) * 1e6
     space = rule(space_rule)
     layer_index = canvas.index(metal)
-    merged = kdb.Region(canvas.cell.shapes(layer_index)).merged()
+    own = kdb.Region(canvas.cell.shapes(layer_index))
+    merged = kdb.Region(canvas.cell.begin_shapes_rec(layer_index)).merged() if hierarchy else own.merged()
     added = kdb.Region()
     for polygon in merged.each():
         if polygon.area() >= minimum:
             continue
-        others = merged - kdb.Region(polygon)
+        if hierarchy and kdb.Region(polygon).interacting(own).is_empty():
+            continue
+        # islands grown before this one count as neighbours too
+        others = (merged - kdb.Region(polygon)) + added
         box = polygon.bbox()
         grown = None
         for candidate in growth_candidates(box, minimum):
@@ -209,10 +215,10 @@ def growth_candidates(box, minimum):
             yield kdb.Box(box.left, box.bottom, box.right, box.top + grow)
 
 
-def finish(canvas):
+def finish(canvas, hierarchy=False):
     """Minimum-area repair of the routing metals, then one polygon for each piece."""
-    fix_min_area(canvas, "Metal1", "M1_d", "M1_b")
+    fix_min_area(canvas, "Metal1", "M1_d", "M1_b", hierarchy)
     for metal in METALS[1:]:
         if metal in canvas._index:
-            fix_min_area(canvas, metal, "Mn_d", "Mn_b")
+            fix_min_area(canvas, metal, "Mn_d", "Mn_b", hierarchy)
     canvas.merge()

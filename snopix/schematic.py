@@ -132,8 +132,18 @@ def instance(words):
     return words[1:last], words[last]
 
 
+def port_order(cell):
+    """The ports of a drawn cell, and of a variant of it named after it (pfm_pixel_double_pd)."""
+    if cell in PORTS:
+        return PORTS[cell]
+    for name in sorted(PORTS, key=len, reverse=True):
+        if cell.startswith(name + "_"):
+            return PORTS[name]
+    return None
+
+
 def check(lines, cell, path):
-    if cell not in PORTS:
+    if port_order(cell) is None:
         raise SchematicError(f"{path}: no port order is known for a cell '{cell}'")
 
     defined, instances, current = {}, [], None
@@ -173,9 +183,9 @@ def check(lines, cell, path):
         if name not in defined:
             raise SchematicError(f"{path}: the netlist has no .subckt {name}")
         ports = defined[name][0]
-        if ports != PORTS[name]:
+        if ports != port_order(name):
             raise SchematicError(f"{path}: .subckt {name} has the ports {' '.join(ports)}, "
-                                 f"not {' '.join(PORTS[name])}")
+                                 f"not {' '.join(port_order(name))}")
 
     for parent, name, nodes, subcircuit, words in instances:
         if subcircuit not in PORTS:

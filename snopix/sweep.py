@@ -34,15 +34,18 @@ temp = -20
 """
 
 
-def configuration(out, cells, joined):
+def configuration(out, cells, joined, tiled):
+    """cells: the built cells; tiled: those of them that were drawn with a 2x2 tile."""
     lines = [HEADER, "[library]"]
     names = []
     for cell in cells:
-        names += [f'"{cell}"', f'"{cell}_2x2"']
+        names += [f'"{cell}"'] + ([f'"{cell}_2x2"'] if cell in tiled else [])
     lines.append(f"cells = [{', '.join(names)}]")
     lines.append(f'layout = "{out.as_posix()}/gds/{{cell}}.gds"')
     lines.append(f'schematic = "{out.as_posix()}/spice/{{cell}}.spice"')
     for cell in cells:
+        if cell not in tiled:
+            continue
         lines += ["", "[[cell]]", f'name = "{cell}_2x2"',
                   f'schematic = ["{out.as_posix()}/spice/{cell}_2x2.spice", "{out.as_posix()}/spice/{cell}.spice"]']
         if joined.get(cell):
@@ -57,7 +60,7 @@ def main(argv=None):
     parser.add_argument("--optional", nargs="*", type=Path, default=[], help="descriptions that may be refused")
     arguments = parser.parse_args(argv)
 
-    built, refused, joined, device_free = [], [], {}, set()
+    built, refused, joined, device_free, tiled = [], [], {}, set(), set()
     (arguments.out / "cells").mkdir(parents=True, exist_ok=True)
     for path in arguments.required + arguments.optional:
         try:
@@ -72,6 +75,8 @@ def main(argv=None):
         shutil.copyfile(path, arguments.out / "cells" / path.name)
         built.append(result.description.cell)
         joined[result.description.cell] = result.joined
+        if f"{result.description.cell}_2x2" in result.cells:
+            tiled.add(result.description.cell)
         if result.description.kind == "tap_ring":
             device_free.add(result.description.cell)
     if not built:
@@ -80,10 +85,10 @@ def main(argv=None):
     if len(set(built)) != len(built):
         print("sweep: two descriptions name the same cell", file=sys.stderr)
         return 1
-    (arguments.out / "sweep.toml").write_text(configuration(arguments.out, built, joined))
+    (arguments.out / "sweep.toml").write_text(configuration(arguments.out, built, joined, tiled))
     # lvs refuses a schematic with no device, which a lone tie ring is
     with_devices = [cell for cell in built if cell not in device_free]
-    (arguments.out / "sweep_lvs.toml").write_text(configuration(arguments.out, with_devices, joined))
+    (arguments.out / "sweep_lvs.toml").write_text(configuration(arguments.out, with_devices, joined, tiled))
     print(f"sweep: {len(built)} descriptions built, {len(refused)} refused as their cases expect, "
           f"{len(built) - len(with_devices)} without devices left out of lvs")
     return 0

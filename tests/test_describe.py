@@ -6,7 +6,7 @@ import yaml
 import snopix
 from description_cases import assert_refused, case, empty, written
 from snopix import describe
-from snopix.build import DRAWN_SCHEMATIC, build_file
+from snopix.build import DRAWN_SCHEMATIC, TILED_SCHEMATIC, build_file
 from snopix.describe import DescriptionError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -175,9 +175,10 @@ def test_accepted_writes_cell_and_tile(name, tmp_path):
 @pytest.mark.parametrize("path", sorted(CELLS.glob("*.yaml")), ids=lambda path: path.stem)
 def test_library_cells_build(path, tmp_path):
     result = build_file(path, tmp_path)
-    # a cell with a drawn schematic has no tile
+    # a cell with a drawn schematic has no tile, except the pixel, which the array repeats
     assert len(written(tmp_path)) == 3 * len(result.cells)
-    assert len(result.cells) == (1 if result.description.kind in DRAWN_SCHEMATIC else 2)
+    kind = result.description.kind
+    assert len(result.cells) == (1 if kind in DRAWN_SCHEMATIC and kind not in TILED_SCHEMATIC else 2)
 
 
 # no pitch can line up input gates of unequal length

@@ -323,10 +323,10 @@ def test_library_cell(cell, library):
 def test_library_directions(cell, library):
     _, first, _ = library
     pins = parse((first / "lef" / f"{cell}.lef").read_text())["pins"]
-    inputs = {"IN", "REF", "VBN", "VBP"}
+    inputs = {"IN", "REF", "VBN", "VBP", "VR", "VTH", "ROW"}
     for port, pin in pins.items():
         base = re.sub(r"_\d+$", "", port)
-        direction = "INPUT" if base in inputs else "OUTPUT" if base == "OUT" else "INOUT"
+        direction = "INPUT" if base in inputs else "OUTPUT" if base in ("OUT", "COL") else "INOUT"
         use = {"VDD": "POWER", "VSS": "GROUND"}.get(port, "SIGNAL")
         assert (pin["direction"], pin["use"]) == (direction, use), port
 
