@@ -79,7 +79,13 @@ Findings of the first review
        pixel.
      - In part: ``pfm_bias`` is drawn with the pixel, and every pixel bench runs with it. D1 is
        95 % of C_PD (``tests/test_rate_equation.py``), so a doubled D1 moves f far outside its
-       row. The fault itself waits for the pixel layout.
+       row. The fault ``double_pd_area`` (``tests/faults/double_pd_area.patch``) grows D1 to
+       5.77 um in both the description and the schematic, and the same patch makes the sweep's
+       case ``pfm_pixel_double_pd``, which must pass DRC and LVS. Until the bias cell has a
+       layout, ``f_20pa_standin`` is judged on the schematic, where the fault gave 1.81 kHz to
+       1.93 kHz at four corners (``signoff run`` at commit a52c9f1). At ss_hot that run gave no
+       figure, because the bench's window then held only four resets, so the window was
+       lengthened to 16 predicted periods.
    * - 7
      - Resistance extraction of cells that hold photodiodes
      - high
@@ -136,9 +142,12 @@ row in ``signoff/pending`` until it is built.
        nofill layer of each metal) over it. The layout check judges both.
      - ``photodiode`` draws the keep-out and the no-fill shapes, and ``snopix check`` judges
        them (rule ``light path``) on the photodiode and its tile. The planted fault
-       ``no_fill_block`` leaves the no-fill shapes out and must be caught. The pixel and the
-       array are not built yet.
-     - fixed for the photodiode, not built yet for the pixel and the array
+       ``no_fill_block`` leaves the no-fill shapes out and must be caught. The pixel draws the
+       same shapes over its keep-out, and the faults ``pixel_no_shield_aperture`` and
+       ``pixel_no_fill_block`` must be caught on ``pfm_pixel.gds``
+       (``tests/test_pixel_layout.py`` adds a Metal3 line across the aperture and one 5 nm into
+       it). The array is not built yet.
+     - fixed for the photodiode and the pixel, not built yet for the array
    * - 11
      - The reset switch M1 alone breaks the leakage budget
      - Holds. ``benches/study/m1_off_leakage.sp`` (ff, 85 C, VR 1.0 V, RSTB 1.2 V, plain
@@ -229,7 +238,9 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        included, and finds 38.38 um2 of the frame left for routing with the schematic's sizes
        (report "Floorplan of the PFM pixel"). The comparator's layout, ties and well band
        included, is 9.60 um x 4.20 um (``comparator.area_um2`` 40.32 um2 in the sign-off run).
-       ``pixel_area`` on the layout is not built yet.
+       ``pixel_area`` on the layout is 92.736 um2 (``signoff run`` at commit a52c9f1), the
+       frame of 20 x 23 tracks, which ``tests/test_pixel_layout.py`` compares with the hand
+       product 9.60 um x 9.66 um.
    * - 18
      - ``tool:`` rows block every release
      - medium
@@ -244,8 +255,10 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        well, 200 nA tail, 15 transistors, single ties, a shared n-well band) fits 9.60 um x 7.27
        um of the 9.60 um x 9.66 um frame.
      - The schematic benches run on the compact sizes, with the loads at L 1.75 um and a
-       low-switching inverter, and ``snopix.floorplan`` fits them in the frame. ``pixel_area``
-       on the layout is not built yet.
+       low-switching inverter, and ``snopix.floorplan`` fits them in the frame. The pixel layout
+       fits the frame with them (``pixel_area`` 92.736 um2, ``signoff run`` at commit a52c9f1),
+       with MP3 in a second n-well on the upper edge, because the comparator's PMOS row has no
+       room for it.
    * - 20
      - A symmetric leakage budget fails on a harmless current
      - medium
@@ -268,7 +281,8 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        caps on the inner side, and only the VDD rail and the n-well reach the shared edge.
        In the comparator's layout only the n-well, the VDD rail and the outline lie within
        0.09 um of that edge (``tests/test_comparator_layout.py``), and the PMOS gate contacts
-       sit 0.27 um above it. DRC of the mirrored pixel tile waits for the pixel layout.
+       sit 0.27 um above it. The mirrored pixel tile ``pfm_pixel_2x2`` passes DRC on the full
+       deck (``signoff run`` at commit a52c9f1), with the rows meeting at their upper edges.
    * - 23
      - The keep-out covered the whole diode, so its cathode could not be contacted
      - medium
@@ -276,15 +290,20 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        outside it.
      - The ``light path`` rule of ``snopix check`` on the photodiode and its tile, with the
        planted fault ``no_fill_block``. The ``keep-out`` check of ``snopix.floorplan`` finds D1's
-       nearest contact or Metal1 0.505 um outside the keep-out. The pixel is not built yet.
+       nearest contact or Metal1 0.505 um outside the keep-out. The pixel generator refuses a
+       keep-out that reaches D1's contact column, and its build fails if any Metal1 to Metal4
+       of the pixel or the comparator lies in the keep-out; ``tests/test_pixel_layout.py``
+       checks the built cell.
    * - 24
      - The floorplan had no room for the doubled photodiode
      - medium
      - A doubled D1 overlapped the reset pair. The reset pair moves beside the output pair, and
        the doubled description is a case that must build clean through DRC and LVS.
      - The ``doubled D1`` check of ``snopix.floorplan``: a 5.765 um D1 fits beside the other
-       blocks (packed height 8.94 um). The fault and the doubled description in the sweep wait
-       for the pixel layout.
+       blocks (packed height 8.94 um). In the layout the reset pair sits above the output pair
+       in the left column, and D1 grows from the upper right corner, so a 5.77 um D1 fits. The
+       sweep builds ``pfm_pixel_double_pd`` from the fault's patch and judges it by DRC and LVS
+       (``make sweep``), and the fault itself waits for the bias cell's layout.
 
 Cases found on the pixel schematic
 ----------------------------------

@@ -24,8 +24,8 @@ a message that names the file, the key and the reason, and nothing is written fo
      - the cell's name, equal to the file's name
    * - ``kind``
      - all
-     - ``schmitt``, ``starved_inverter``, ``tap_ring``, ``photodiode``, ``pair``, ``mirror`` or
-       ``comparator``
+     - ``schmitt``, ``starved_inverter``, ``tap_ring``, ``photodiode``, ``pair``, ``mirror``,
+       ``comparator`` or ``pfm_pixel``
    * - ``pitch``
      - all
      - width and height in um, multiples of 0.48 and 0.42; the bounding box is exactly this
@@ -46,7 +46,7 @@ a message that names the file, the key and the reason, and nothing is written fo
      - schmitt, starved_inverter
      - starving devices; ``starve`` sets both where the others are not given
    * - ``diode``, ``aperture``
-     - photodiode
+     - photodiode, pfm_pixel
      - ``{w, l}`` in um of D1 and of the opening in the shield
    * - ``inner``
      - tap_ring
@@ -64,6 +64,13 @@ a message that names the file, the key and the reason, and nothing is written fo
      - comparator
      - cross-coupled fingers for each diode finger, and the xschem schematic that LVS compares
        with, named from the project's root
+   * - ``reset``, ``inverter_p``, ``inverter_n``, ``pulldown``, ``select``
+     - pfm_pixel
+     - M1A and M1B, MP3, MN3, M2 and M3, each ``{w, l}`` with one finger; M2 and M3 share a width
+   * - ``comparator``, ``keep_out``, ``schematic``
+     - pfm_pixel
+     - the comparator's description, the margin in um of the light-path keep-out around the
+       aperture, and the pixel's xschem schematic
 
 A device is given by the width of one finger ``w``, its length ``l`` and its finger count (default
 1). Sizes must lie on the 5 nm grid and at or above the PDK minimum (0.15 um width and 0.13 um
@@ -481,6 +488,67 @@ Metal3 from MS to MO at x 0.96 um.
 ``comparator_dc`` instantiates the comparator with the bias cell's reference diode and takes V- and V+ where X1's
 output crosses VDD/2, so its rows ``reset_margin``, ``threshold_offset`` and ``hysteresis`` are
 judged on the extracted comparator (``cell = "comparator"``).
+
+Pixel layout
+~~~~~~~~~~~~
+
+The pixel (``cells/pfm_pixel.yaml``, ``kind: pfm_pixel``) is drawn in the frame of 20 x 23
+routing tracks, 9.60 um x 9.66 um (92.74 um2), and LVS compares it with
+``xschem/pfm_pixel.sch``. The comparator is placed as its own cell along the lower edge, drawn
+from the description that the key ``comparator`` names. D1 sits in the upper right corner, half
+of Act.b from both edges, with its contacts in one column along its left edge. A larger D1
+grows to the left and downwards from that corner, so the doubled D1 of 5.77 um (the
+``double_pd_area`` fault) fits the same frame. The upper left holds, from the comparator up, the
+output pair M3 and M2 on one strip (COL, M3, M2, VSS), the reset pair M1A and M1B on one strip
+(VR, M1A, M1B, PD) and the inverter, whose MN3 and MP3 share one vertical poly gate contacted
+below MN3.
+
+The comparator's PMOS row has no room for MP3, so MP3 sits in a second n-well on the upper edge
+with its own n-tap. The array mirrors alternate rows, so that two pixels share each n-well at
+either edge. VDD runs from the comparator's n-tap column to MP3's n-tap on Metal4, along the
+right edge and across the top above the keep-out. REL runs from the comparator's output on
+Metal3 up to the inverter's gate, RST on Metal2 from the inverter's drains down to the gate
+contacts of the reset pair and M2, and PD on Metal2 from M1B to D1's contact column and on
+Metal4 from the comparator's input, below the keep-out. The comparator's p-tap ties VSS, with
+M2's and MN3's sources on one Metal1 tree. The Metal5 shield covers the whole cell to its edges,
+with the one aperture of 1.5 um x 1.5 um centred on D1, and is tied to VSS. No Metal1 to
+Metal4 lies within the keep-out (the aperture and ``keep_out``, 0.5 um, on each side), which
+also carries NoMetFiller and the no-fill layer of every metal. D1 is 4.08 um square rather than
+the 4.075 um of the schematic study, so that the aperture centres on it on the 5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Place (um)
+   * - PD
+     - Metal2
+     - (1.44, 5.88), on the wire from M1B to D1
+   * - VR
+     - Metal2
+     - (0.48, 5.88), over M1A's drain
+   * - VTH, VBP
+     - Metal1
+     - (6.24, 0.42) and (2.40, 0.42), on the comparator's REF and VBP contacts
+   * - ROW
+     - Metal1
+     - (0.48, 4.20), on M3's gate contact
+   * - COL
+     - Metal1
+     - (0.48, 4.62), on M3's drain
+   * - VDD
+     - Metal1
+     - (9.12, 0.42), the comparator's n-tap column, and the rail along the lower edge
+   * - VSS
+     - Metal1
+     - (2.40, 6.30), on the VSS tree; the shield carries VSS to every neighbour
+
+The tile ``pfm_pixel_2x2`` mirrors its upper row, so the two rows meet at their upper edges and
+share MP3's well, and the VDD rails lie on the tile's outer edges. The generator refuses a D1
+that comes within Act.b, Gat.d or pSD.d of another device or whose keep-out reaches its contact
+column, and checks after drawing that no routing metal of the pixel or the comparator lies in
+the keep-out.
 
 The floorplan of the pixel is planned and checked by ``python -m snopix.floorplan``, which
 places the blocks as the library's device generators draw them in the frame of 20 x 23 tracks

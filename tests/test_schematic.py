@@ -252,10 +252,23 @@ def test_check_accepts():
     check(BIAS, "pfm_bias")
     check(PIXEL, "pfm_pixel")
     check(PIXEL.replace("X1 PD", "X1\n+ PD"), "pfm_pixel")
+    # a variant named after the pixel, such as the sweep's doubled D1, keeps the pixel's ports
+    check(PIXEL.replace(".subckt pfm_pixel ", ".subckt pfm_pixel_double_pd "), "pfm_pixel_double_pd")
+
+
+def test_port_order_of_variants():
+    assert schematic.port_order("pfm_pixel_double_pd") == schematic.PORTS["pfm_pixel"]
+    assert schematic.port_order("comparator") == schematic.PORTS["comparator"]
+    assert schematic.port_order("pfm_pixelx") is None
+    assert schematic.port_order("pfm") is None
 
 
 @pytest.mark.parametrize("text, cell, message", [
     (BIAS, "inverter", "no port order is known for a cell 'inverter'"),
+    (PIXEL.replace(".subckt pfm_pixel ", ".subckt pfm_pixel_double_pd "), "pfm_pixel_double_pd_x",
+     "the netlist has no .subckt pfm_pixel_double_pd_x"),
+    (PIXEL.replace(".subckt pfm_pixel PD VR", ".subckt pfm_pixel_double_pd VR PD"), "pfm_pixel_double_pd",
+     ".subckt pfm_pixel_double_pd has the ports VR PD"),
     (BIAS, "comparator", "the netlist has no .subckt comparator"),
     (BIAS.replace("VBP VBN VDD VSS", "VBP VBN VDD"), "pfm_bias", "has the ports VBP VBN VDD, not"),
     (BIAS.replace("VBP VBN VDD VSS", "VBP VBN VDD VSS VB"), "pfm_bias", "has the ports VBP VBN VDD VSS VB, not"),
