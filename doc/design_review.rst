@@ -80,7 +80,7 @@ Findings of the first review
      - In part: ``pfm_bias`` is drawn with the pixel, and every pixel bench runs with it. D1 is
        95 % of C_PD (``tests/test_rate_equation.py``), so a doubled D1 moves f far outside its
        row. The fault ``double_pd_area`` (``tests/faults/double_pd_area.patch``) grows D1 to
-       5.77 um in both the description and the schematic, and the same patch makes the sweep's
+       5.09 um (from 3.60 um) in both the description and the schematic, and the same patch makes the sweep's
        case ``pfm_pixel_double_pd``, which must pass DRC and LVS. Until the bias cell has a
        layout, ``f_20pa_standin`` is judged on the schematic, where the fault gave 1.81 kHz to
        1.93 kHz at four corners (``signoff run`` at commit a52c9f1). At ss_hot that run gave no
@@ -301,7 +301,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        the doubled description is a case that must build clean through DRC and LVS.
      - The ``doubled D1`` check of ``snopix.floorplan``: a 5.765 um D1 fits beside the other
        blocks (packed height 8.94 um). In the layout the reset pair sits above the output pair
-       in the left column, and D1 grows from the upper right corner, so a 5.77 um D1 fits. The
+       in the left column, and D1 grows from the upper right corner, so a 5.09 um D1 fits. The
        sweep builds ``pfm_pixel_double_pd`` from the fault's patch and judges it by DRC and LVS
        (``make sweep``), and the fault itself waits for the bias cell's layout.
 

@@ -236,7 +236,7 @@ PFM pixel
 ---------
 
 The pixel integrates the photocurrent on D1 and resets it whenever PD falls to the comparator's
-lower threshold V-. D1 (a dantenna of 4.08 um x 4.08 um, so that the 1.5 um aperture centres on it on the 5 nm grid) is reset to VR through two NMOS in
+lower threshold V-. D1 (a dantenna of 3.60 um x 3.60 um, see the section Pixel layout) is reset to VR through two NMOS in
 series, M1A and M1B, whose gates are driven by RST. The comparator X1 compares PD with the
 external threshold VTH. Its PMOS pair sits in the VDD n-well and is fed from a 200 nA tail, its
 NMOS diode loads carry cross-coupled devices of three times their width, and its output NMOS MO
@@ -497,7 +497,7 @@ routing tracks, 9.60 um x 9.66 um (92.74 um2), and LVS compares it with
 ``xschem/pfm_pixel.sch``. The comparator is placed as its own cell along the lower edge, drawn
 from the description that the key ``comparator`` names. D1 sits in the upper right corner, half
 of Act.b from both edges, with its contacts in one column along its left edge. A larger D1
-grows to the left and downwards from that corner, so the doubled D1 of 5.77 um (the
+grows to the left and downwards from that corner, so the doubled D1 of 5.09 um (the
 ``double_pd_area`` fault) fits the same frame. The upper left holds, from the comparator up, the
 output pair M3 and M2 on one strip (COL, M3, M2, VSS), the reset pair M1A and M1B on one strip
 (VR, M1A, M1B, PD) and the inverter, whose MN3 and MP3 share one vertical poly gate contacted
@@ -513,8 +513,11 @@ Metal4 from the comparator's input, below the keep-out. The comparator's p-tap t
 M2's and MN3's sources on one Metal1 tree. The Metal5 shield covers the whole cell to its edges,
 with the one aperture of 1.5 um x 1.5 um centred on D1, and is tied to VSS. No Metal1 to
 Metal4 lies within the keep-out (the aperture and ``keep_out``, 0.5 um, on each side), which
-also carries NoMetFiller and the no-fill layer of every metal. D1 is 4.08 um square rather than
-the 4.075 um of the schematic study, so that the aperture centres on it on the 5 nm grid.
+also carries NoMetFiller and the no-fill layer of every metal. D1 is 3.60 um square rather than
+the 4.075 um of the schematic study. The wiring of the extracted pixel adds about 3 fF to PD, mostly
+to VSS through the shield and to VDD, which brought f at 20 pA down to 3.30 kHz at tt with a D1 of
+4.08 um, so D1 was shrunk until the extracted pixel gave 4.0 kHz at tt. Its side is a multiple of
+10 nm, so that the aperture centres on it on the 5 nm grid.
 
 .. list-table::
    :header-rows: 1

@@ -7,6 +7,9 @@ from standin_run import ROOT, figures, header, run
 # had flipped, M1 lifted PD past V+ and the reset stopped at 0.39 V, so f at 20 pA came out near
 # 14 kHz; a lower inverter threshold makes RST wait for the latch
 SAMPLE = 51
+# the schematic has no wiring, and the extracted pixel adds about 3 fF to PD (manual, section Pixel
+# layout), which D1 was shrunk to make up for, so the schematic's PD gets it as one capacitor here
+WIRING = "Cwiring pd vss 3f\n"
 EARLIER_INVERTER = {
     "XMP3 RST REL VDD VDD sg13_lv_pmos w=0.15u": "XMP3 RST REL VDD VDD sg13_lv_pmos w=0.3u",
     "XMN3 RST REL VSS VSS sg13_lv_nmos w=0.9u": "XMN3 RST REL VSS VSS sg13_lv_nmos w=0.15u",
@@ -18,7 +21,8 @@ def rate(tmp_path, cells):
     netlist.write_text(cells)
     text = (header(temp=85).replace("mos_tt", "mos_ff_mismatch").replace("seed=1 ", f"seed={SAMPLE} "))
     post = f"{ROOT / '.venv' / 'bin' / 'python'} {ROOT / 'benches' / 'pulse_rate.py'} rst.dat"
-    result = run(tmp_path, deck=(ROOT / "benches" / "pixel_rate.sp").read_text(), header_text=text,
+    deck = (ROOT / "benches" / "pixel_rate.sp").read_text().replace(".ic v(pd)", WIRING + ".ic v(pd)")
+    result = run(tmp_path, deck=deck, header_text=text,
                  netlist=netlist, arguments=["--post", post])
     assert result.returncode == 0, result.stderr
     return figures(result.stdout)["f_khz"]

@@ -41,7 +41,7 @@ DEVICES = {
         "MN3": ("sg13_lv_nmos", 0.90, 0.13, 1, "RST REL VSS VSS"),
         "M2": ("sg13_lv_nmos", 0.30, 0.13, 1, "DRAIN RST VSS VSS"),
         "M3": ("sg13_lv_nmos", 0.30, 0.13, 1, "COL ROW DRAIN VSS"),
-        "D1": ("dantenna", 4.08, 4.08, None, "VSS PD"),
+        "D1": ("dantenna", 3.6, 3.6, None, "VSS PD"),
         "X1": ("comparator", None, None, None, "PD VTH REL VBP VDD VSS"),
     },
     "pfm_bias": {

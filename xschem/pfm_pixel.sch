@@ -78,8 +78,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/dantenna.sym} 260 -180 0 0 {name=D1
 model=dantenna
-l=4.08u
-w=4.08u
+l=3.60u
+w=3.60u
 spiceprefix=X
 }
 C {comparator.sym} 600 -200 0 0 {name=X1}

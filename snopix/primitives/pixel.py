@@ -237,10 +237,16 @@ def layout(canvas, description, pitch):
     canvas.pin("VSS", "Metal1", VSS_X, VSS_PIN_Y)
 
     # PD: the reset pair's source and the comparator's input to D1's contact column
+    # a small D1 starts above the reset pair's row, so PD climbs to its lowest contact on Metal2
     pd = pair.items[-1]
+    reach_down = column[1] + upper(rule("V1_a")) + rule("V1_c1")
+    join_y = max(pair_y, snap_up(reach_down, 5))
+    if join_y + upper(rule("V1_a")) + rule("V1_c1") > column[3]:
+        raise LayoutError("D1's contact column is too short for the PD via", key="diode")
     via(canvas, "Metal1", pd.x, pair_y, horizontal=False)
     wire(canvas, "Metal2", pd.x, pair_y, column_x, pair_y)
-    via_stack(canvas, "Metal1", "Metal4", column_x, pair_y, horizontal=False)
+    wire(canvas, "Metal2", column_x, pair_y, column_x, join_y)
+    via_stack(canvas, "Metal1", "Metal4", column_x, join_y, horizontal=False)
     pd_pin_x = snap_up(pd.x + half(rule("V1_a")) + rule("Mn_c1") + half(rule("Mn_a")), grid_x())
     canvas.pin("PD", "Metal2", pd_pin_x, pair_y)
     in_metal, in_x, in_y = pins["IN"]
@@ -249,9 +255,7 @@ def layout(canvas, description, pitch):
     via_stack(canvas, "Metal1", "Metal4", in_x, in_via_y)
     wire(canvas, "Metal4", in_x, in_via_y, in_x, PD_ROUTE_Y)
     wire(canvas, "Metal4", in_x, PD_ROUTE_Y, column_x, PD_ROUTE_Y)
-    wire(canvas, "Metal4", column_x, PD_ROUTE_Y, column_x, pair_y)
-    if not column[1] < pair_y < column[3]:
-        raise LayoutError("D1's contact column does not reach the reset pair's row", key="diode")
+    wire(canvas, "Metal4", column_x, PD_ROUTE_Y, column_x, join_y)
 
     # VTH and VBP on the comparator's own pins
     for net, inner in (("VTH", "REF"), ("VBP", "VBP")):
