@@ -32,6 +32,13 @@ SUMMARY = {
         "starved pull-up MS. IN falls past V- (VTH less the offset) to pull OUT low, and must rise past "
         "V+ to release it. In the pixel IN is PD, REF is VTH and OUT is REL."
     ),
+    "pfm_pixel": (
+        "The cell is the pulse-frequency-modulation pixel. The photocurrent discharges D1 from VR until PD "
+        "falls to V-, where the comparator X1 flips, REL falls, the inverter raises RST and the NMOS pair "
+        "M1A and M1B resets PD to VR. X1 releases at V+, and the starved pull-up MS holds the reset for a "
+        "few tens of ns. While RST is high, M2 pulls COL low through the row select M3. The rate is about "
+        "4 kHz at 20 pA and scales with the photocurrent."
+    ),
     "starved_inverter": (
         "The cell is an inverter whose pull-up runs through a starving device (MPS on VBP). Its rising "
         "edge is slow and sets the reset time of the pixel, its falling edge is fast. In the pixel it "
@@ -60,6 +67,16 @@ PORTS = {
         ("VDD", "supply", "1.2 V"),
         ("VSS", "supply", "ground and substrate"),
     ],
+    "pfm_pixel": [
+        ("PD", "inout", "cathode of D1, the integrating node"),
+        ("VR", "input", "reset level, 0.6 V at 1.2 V"),
+        ("VTH", "input", "comparator threshold, 0.3 V at 1.2 V"),
+        ("VBP", "input", "bias from pfm_bias"),
+        ("ROW", "input", "row select, active high"),
+        ("COL", "output", "open drain, pulled up in the column, low during a reset"),
+        ("VDD", "supply", "1.2 V"),
+        ("VSS", "supply", "ground, substrate and shield"),
+    ],
     "starved_inverter": [
         ("IN", "input", "inverter input (S in the pixel)"),
         ("OUT", "output", "output with a starved rising edge (RSTB in the pixel)"),
@@ -70,6 +87,13 @@ PORTS = {
 }
 
 LIMITATIONS = {
+    "pfm_pixel": (
+        "Rows without the suffix ``_standin`` are simulated on the PDK's dantenna card, which ngspice 45 "
+        "evaluates with an area-independent dark current of tens to hundreds of pA, so ``f_20pa`` and "
+        "``linear_range`` miss there and stay open as ``tool:`` rows. The ``_standin`` rows run the same "
+        "benches on the card without its breakdown branch. Rows of the comparator alone are in its own "
+        "datasheet."
+    ),
     "schmitt": (
         "With the source follower of the planned pixel in front, v_low lies below the lowest level "
         "that PF reaches, so the pixel would have no V- at PD. The figures are given in the report "
@@ -93,6 +117,7 @@ FIGURES = {
     "schmitt": [("schmitt_levels", "v_low", "V", "run.log"), ("schmitt_levels", "v_high", "V", "run.log")],
     "starved_inverter": [],
     "comparator": [("comparator_dc", "v_low", "V", "run.log"), ("comparator_dc", "v_high", "V", "run.log")],
+    "pfm_pixel": [],
     "photodiode": [("photodiode_cap", "c_hand_ff", "fF", "post.log"),
                    ("photodiode_cap", "c_wiring_ff", "fF", "post.log"),
                    ("photodiode_leak", "ileak_03_pa", "pA", "run.log"),
@@ -113,6 +138,17 @@ DEVICE_NAMES = {
     "tail": "tail MT",
     "pullup": "pull-up MS",
     "output": "output NMOS MO",
+    "reset": "reset pair M1A and M1B, each",
+    "inverter_p": "inverter PMOS MP3",
+    "inverter_n": "inverter NMOS MN3",
+    "pulldown": "column pull-down M2",
+    "select": "row select M3",
+}
+
+# benches whose rows belong to a cell although the locked rows name no cell
+BENCHES = {
+    "pfm_pixel": ("pixel_rate", "pixel_rate_standin", "pixel_supply", "pixel_sweep", "pixel_sweep_standin",
+                  "pixel_dark", "pixel_dark_standin", "pd_leak"),
 }
 
 # kinds drawn without a 2x2 tile
@@ -133,9 +169,10 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def read_values(path, rows, corners_of=None):
+def read_values(path, rows, corners_of=None, optional=()):
     """Values of the named rows at each corner; every row must hold each of its corners
-    (every corner unless corners_of names fewer)."""
+    (every corner unless corners_of names fewer), except the optional rows, which a datasheet
+    prints as 'no value' where the run gave none."""
     corners_of = corners_of or {}
     try:
         with open(path, newline="") as handle:
@@ -148,7 +185,10 @@ def read_values(path, rows, corners_of=None):
     for record in records:
         if record["row"] in rows:
             # a row run at one other supply is listed under its corner ("tt vdd=0.6" as tt)
-            key = (record["row"], record["where"].split()[0])
+            # a mismatch row's place reads "tt, sigma/mean of 40 samples", a layout row's has no corner
+            place = record["where"].split(",")[0].split()
+            corner = place[0] if len(place) == 1 or place[1].startswith("vdd=") else "layout"
+            key = (record["row"], corner)
             if key in values:
                 raise DatasheetError(f"{path} holds two values of {record['row']} at {key[1]}")
             try:
@@ -156,6 +196,8 @@ def read_values(path, rows, corners_of=None):
             except ValueError:
                 raise DatasheetError(f"{path}: '{record['value']}' of {record['row']} is not a number") from None
     for row in rows:
+        if row in optional or (row, "layout") in values:
+            continue
         for corner in corners_of.get(row, CORNERS):
             if (row, corner) not in values:
                 raise DatasheetError(f"{path} holds no value of {row} at {corner}")
@@ -210,8 +252,12 @@ def render(description, rows, values, run):
             limit.append(f">= {row['min']:g}")
         if row.get("max") is not None:
             limit.append(f"<= {row['max']:g}")
-        cells = [f"{values[(row['name'], corner)]:.4g}" if (row["name"], corner) in values else "not run"
-                 for corner in CORNERS]
+        if (row["name"], "layout") in values:
+            cells = [f"{values[(row['name'], 'layout')]:.5g}"] + ["same"] * (len(CORNERS) - 1)
+        else:
+            cells = [f"{values[(row['name'], corner)]:.4g}" if (row["name"], corner) in values
+                     else ("no value" if corner in row.get("corners", CORNERS) else "not run")
+                     for corner in CORNERS]
         bound = " and ".join(limit) or "none"
         if row.get("stretch"):
             bound += " (stretch)"
@@ -234,14 +280,32 @@ def render(description, rows, values, run):
     return "\n".join(lines)
 
 
-def rows_of(config, cell):
+def read_config(config):
+    """The [[spec]] rows of a configuration and of the files it includes, and its bench names."""
+    import tomllib
     try:
-        import tomllib
         with open(config, "rb") as handle:
             data = tomllib.load(handle)
     except (OSError, ValueError) as error:
         raise DatasheetError(f"cannot read {config}: {error}") from None
-    rows = [row for row in data.get("spec", []) if row.get("cell") == cell]
+    specs, benches = list(data.get("spec", [])), {bench["name"] for bench in data.get("bench", [])}
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        more, names = read_config(Path(path))
+        specs += more
+        benches |= names
+    return specs, benches
+
+
+def rows_of(config, cell):
+    specs, benches = read_config(config)
+    own = BENCHES.get(cell, ())
+    rows = [row for row in specs if row.get("cell") == cell
+            or (row.get("cell") is None and (row["figure"].split(".")[0] in own
+                                             or row["figure"] == f"{cell}.area_um2"))]
+    missing = [row["name"] for row in rows if row["figure"].split(".")[0] not in benches | {cell}]
+    if missing:
+        raise DatasheetError(f"{config} runs no bench for the rows {', '.join(missing)}")
     if not rows:
         raise DatasheetError(f"{config} has no [[spec]] row for the cell {cell}")
     return rows
@@ -259,8 +323,10 @@ def main(argv=None):
     try:
         description = describe.load(arguments.description)
         rows = rows_of(arguments.config, description.cell)
+        # a row that the run could not measure at some corner is printed as 'no value' there
+        optional = [row["name"] for row in rows if description.cell in BENCHES]
         values = read_values(arguments.run / "spec" / "values.csv", [row["name"] for row in rows],
-                             {row["name"]: row["corners"] for row in rows if "corners" in row})
+                             {row["name"]: row["corners"] for row in rows if "corners" in row}, optional)
         values.update(read_figures(arguments.run, FIGURES[description.kind]))
         report = json.loads((arguments.run / "report.json").read_text())
     except (DatasheetError, describe.DescriptionError, OSError, ValueError) as error:

@@ -117,3 +117,50 @@ def test_two_values_at_one_corner_fail(tmp_path):
     write_values(path, full("hysteresis") + [("hysteresis", "tt vdd=0.6", "0.09")])
     with pytest.raises(DatasheetError, match="two values of hysteresis at tt"):
         datasheet.read_values(path, ["hysteresis"])
+
+
+def test_mismatch_and_layout_rows(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, [("spread", f'"{corner}, sigma/mean of 40 samples"', "0.035") for corner in CORNERS]
+                 + [("pixel_area", "the bounding box of pfm_pixel", "92.736")])
+    values = datasheet.read_values(path, ["spread", "pixel_area"])
+    assert values[("spread", "ss_cold")] == 0.035
+    assert values[("pixel_area", "layout")] == 92.736
+
+
+def test_optional_rows_may_lack_a_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, [("range", "ss_cold", "20"), ("range", "ff_cold", "20")])
+    values = datasheet.read_values(path, ["range"], optional=["range"])
+    assert values == {("range", "ss_cold"): 20.0, ("range", "ff_cold"): 20.0}
+    with pytest.raises(DatasheetError, match="range at tt"):
+        datasheet.read_values(path, ["range"])
+
+
+def test_pixel_rows_come_from_the_included_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "f_20pa"\nfigure = "pixel_rate.f_khz"\n\n'
+                      '[[spec]]\nname = "pixel_area"\nfigure = "pfm_pixel.area_um2"\n\n'
+                      '[[spec]]\nname = "column_count"\nfigure = "array_count.count_error"\n')
+    config = tmp_path / "pfm.toml"
+    config.write_text(f'include = "{limits}"\n\n[[bench]]\nname = "pixel_rate"\n\n'
+                      '[[spec]]\nname = "pd_leak_charge"\nfigure = "pd_leak.icharge_pa"\ncell = "pfm_pixel"\n\n'
+                      '[[spec]]\nname = "hysteresis"\nfigure = "comparator_dc.hysteresis_mv"\ncell = "comparator"\n')
+    with pytest.raises(DatasheetError, match="runs no bench for the rows pd_leak_charge"):
+        datasheet.rows_of(config, "pfm_pixel")
+    config.write_text(config.read_text() + '\n[[bench]]\nname = "pd_leak"\n\n[[bench]]\nname = "comparator_dc"\n')
+    assert [row["name"] for row in datasheet.rows_of(config, "pfm_pixel")] == ["pd_leak_charge", "f_20pa", "pixel_area"]
+    assert [row["name"] for row in datasheet.rows_of(config, "comparator")] == ["hysteresis"]
+
+
+def test_render_prints_missing_and_layout_values():
+    description = describe.load(ROOT / "cells" / "pfm_pixel.yaml")
+    rows = [{"name": "linear_range", "min": 40, "unit": "dB"}, {"name": "pixel_area", "max": 100, "unit": "um2"}]
+    values = {("linear_range", "ss_cold"): 20.0, ("pixel_area", "layout"): 92.736}
+    run = {"command": "signoff run signoff/pfm.toml", "version": "1.6c", "verdict": "OPEN",
+           "commit": "abc1234", "date": "2026-12-23"}
+    text = datasheet.render(description, rows, values, run)
+    line = next(line for line in text.splitlines() if line.startswith("linear_range"))
+    assert line.split()[2:7] == ["no", "value", "20", "no", "value"]
+    area = next(line for line in text.splitlines() if line.startswith("pixel_area"))
+    assert "92.736" in area and "same" in area
