@@ -242,7 +242,8 @@ latch was still regenerating at ff and 85 C, M1 lifted PD past V+ before REL was
 reset stopped short (at 0.39 V in one mismatch sample in 50, which then ran at 14 kHz).
 
 The bias cell ``pfm_bias`` takes IREF out of VBP through a diode-connected PMOS and mirrors it
-into a diode-connected NMOS for VBN.
+into a diode-connected NMOS for VBN. A MOS capacitor decouples each bias line to the supply that
+its gates are referred to, MCP from VBP to VDD and MCN from VBN to VSS.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +331,16 @@ into a diode-connected NMOS for VBN.
      - pmos, pmos, nmos
      - 0.30 x 1.0 each
      - VBP reference, mirror, VBN reference
+   * - pfm_bias
+     - MCP
+     - pmos
+     - 1.0 x 4.0
+     - decap of VBP, source, drain and bulk on VDD
+   * - pfm_bias
+     - MCN
+     - nmos
+     - 2.0 x 2.5, 2 fingers
+     - decap of VBN, source, drain and bulk on VSS
 
 The three cells are drawn in xschem (``xschem/``) with the PDK's device symbols. ``make`` netlists
 them with

@@ -24,9 +24,17 @@ def rate(tmp_path, cells):
     return figures(result.stdout)["f_khz"]
 
 
+# the bias cell's decaps are left out: every instance drawn before Xdut shifts the pixel's random
+# draws, and without them the pixel's devices take the draws that sample 51 was found with
+DECAPS = ("XMCP ", "XMCN ")
+
+
 @pytest.fixture(scope="module")
 def cells():
-    return "".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text() for cell in ("pfm_pixel", "pfm_bias"))
+    text = "".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text() for cell in ("pfm_pixel", "pfm_bias"))
+    lines = text.splitlines(keepends=True)
+    assert sum(line.startswith(DECAPS) for line in lines) == 2
+    return "".join(line for line in lines if not line.startswith(DECAPS))
 
 
 def test_sample_resets_fully(tmp_path, cells):

@@ -48,6 +48,8 @@ DEVICES = {
         "MBP": ("sg13_lv_pmos", 0.30, 1.0, 1, "VBP VBP VDD VDD"),
         "MBC": ("sg13_lv_pmos", 0.30, 1.0, 1, "VBN VBP VDD VDD"),
         "MBN": ("sg13_lv_nmos", 0.30, 1.0, 1, "VBN VBN VSS VSS"),
+        "MCP": ("sg13_lv_pmos", 1.0, 4.0, 1, "VDD VBP VDD VDD"),
+        "MCN": ("sg13_lv_nmos", 2.0, 2.5, 2, "VSS VBN VSS VSS"),
     },
 }
 
