@@ -24,8 +24,8 @@ a message that names the file, the key and the reason, and nothing is written fo
      - the cell's name, equal to the file's name
    * - ``kind``
      - all
-     - ``schmitt``, ``starved_inverter``, ``tap_ring``, ``photodiode``, ``pair``, ``mirror`` or
-       ``comparator``
+     - ``schmitt``, ``starved_inverter``, ``tap_ring``, ``photodiode``, ``pair``, ``mirror``,
+       ``comparator`` or ``pfm_bias``
    * - ``pitch``
      - all
      - width and height in um, multiples of 0.48 and 0.42; the bounding box is exactly this
@@ -61,9 +61,14 @@ a message that names the file, the key and the reason, and nothing is written fo
      - comparator
      - MI and MR, one unit of the loads, MT, MS and MO, each ``{w, l}`` with one finger
    * - ``ratio``, ``schematic``
-     - comparator
-     - cross-coupled fingers for each diode finger, and the xschem schematic that LVS compares
-       with, named from the project's root
+     - comparator, pfm_bias
+     - cross-coupled fingers for each diode finger (comparator) or the mirror ratio, which must
+       be 1 (pfm_bias), and the xschem schematic that LVS compares with, named from the
+       project's root
+   * - ``mirror``, ``diode``, ``vbp_decap``, ``vbn_decap``
+     - pfm_bias
+     - MBP and MBC each and MBN, ``{w, l}`` with one finger, and the decaps MCP and MCN,
+       ``{w, l, fingers}``
 
 A device is given by the width of one finger ``w``, its length ``l`` and its finger count (default
 1). Sizes must lie on the 5 nm grid and at or above the PDK minimum (0.15 um width and 0.13 um
@@ -497,6 +502,54 @@ The floorplan of the pixel is planned and checked by ``python -m snopix.floorpla
 places the blocks as the library's device generators draw them in the frame of 20 x 23 tracks
 and checks their spacing, the shared n-well edge, the light-path keep-out, the tie distances and
 the room for a doubled D1. The report "Floorplan of the PFM pixel" gives its figures.
+
+Bias cell layout
+~~~~~~~~~~~~~~~~
+
+The bias cell (``cells/pfm_bias.yaml``, ``kind: pfm_bias``) is drawn in the frame of the Schmitt
+trigger and the starved inverter at a pitch of 9.60 um x 5.04 um (48.38 um2), the width of the
+pixel frame. As for the comparator, LVS compares it with ``xschem/pfm_bias.sch``, which the build
+netlists for the cell's SPICE view, and no tile is built. The VSS rail with the substrate tie runs
+along the bottom edge and the VDD rail with the well tie along the top edge, both across the whole
+width, so that cells placed side by side share them.
+
+The PMOS row in the n-well holds MCP at the left and the mirror at the right. The mirror is the
+mirror primitive's strip with ``ratios: [1, 1]`` (drain VBP, MBP, the common source on VDD, MBC,
+drain VBN) between two poly dummy lines, so that both devices see the same poly and diffusion
+on either side. The NMOS row is one strip: the two fingers of MCN on VSS diffusions, then MBN,
+whose drain at the right end lies right under MBC's drain. Every gate of a row is on one net, so
+the gates of each row hang from one poly bar on the row's contact row, with a single contact over
+MBP and one over MBN. VBP runs on Metal1 from MBP's drain to the contact over MBP, and VBN is one
+Metal1 column from MBC's drain down to MBN's, with a branch to the contact over MBN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Place (um)
+   * - VBP
+     - Metal1
+     - MBP's drain column, (5.76, 2.94)
+   * - VBN
+     - Metal1
+     - branch to MBN's gate contact, (8.16, 2.10)
+   * - VDD
+     - Metal1
+     - rail along the top edge, (4.80, 4.62)
+   * - VSS
+     - Metal1
+     - rail along the bottom edge, (4.80, 0.42)
+
+MCP is one finger of 1.0 um x 4.0 um and MCN two fingers of 1.0 um x 2.5 um. Each decap sits at
+the gate voltage of its own line (VDD - VBP of 0.31 V to 0.48 V and VBN of 0.15 V to 0.35 V over
+the five corners), where a MOS capacitor is in weak or moderate inversion and gives well under its
+oxide capacitance, about 9 fF/um2 for the PMOS and 6 to 7 fF/um2 for the NMOS. The sizes give
+about 35 fF on each line, which is about seven times the gate load that one pixel's MT and MS put
+on VBP and so damps the charge that each REL edge couples into the line. With the reference
+diode's 1.6 uS to 2.1 uS at 100 nA, VBP still settles with a time constant of 20 ns to 24 ns,
+short against the period of about 250 us at 20 pA. A larger decap would lengthen the cell for
+little gain.
 
 CI budget
 ---------

@@ -9,7 +9,7 @@ import klayout.db as kdb
 
 from . import describe, tech
 from .describe import DescriptionError
-from .primitives import comparator, mirror, pair, photodiode, schmitt, starved_inverter, tap_ring
+from .primitives import bias, comparator, mirror, pair, photodiode, schmitt, starved_inverter, tap_ring
 from .primitives.common import Built
 from .route import Canvas, LayoutError, finish, half, upper, via, wire
 from .views import lef, spice
@@ -20,13 +20,16 @@ GENERATORS = {
     "pair": pair,
     "mirror": mirror,
     "comparator": comparator,
+    "pfm_bias": bias,
 }
 # cells compared with an xschem schematic rather than a rendered netlist, and drawn without a tile
-DRAWN_SCHEMATIC = ("comparator",)
+DRAWN_SCHEMATIC = ("comparator", "pfm_bias")
 SUPPLIES = ("VDD", "VSS")
 
 # LEF pin directions by port name, without a tile's instance suffix (IN_0 is an IN)
 LEF_DIRECTIONS = {"IN": "INPUT", "REF": "INPUT", "OUT": "OUTPUT", "VBN": "INPUT", "VBP": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
+# the bias cell makes VBN, and VBP both takes IREF and carries the bias out
+KIND_DIRECTIONS = {"pfm_bias": {"VBP": "INOUT", "VBN": "OUTPUT"}}
 
 
 @dataclass
@@ -177,7 +180,8 @@ def write(result, out):
         result.layout.write(str(out / "gds" / f"{name}.gds"), options)
         (out / "spice" / f"{name}.spice").write_text(result.netlists[name])
         ports = lef.subckt_ports(result.netlists[name], name)
-        directions = {port: LEF_DIRECTIONS.get(re.sub(r"_\d+$", "", port), "INOUT") for port in ports}
+        own = KIND_DIRECTIONS.get(result.description.kind, {})
+        directions = {port: own.get(port) or LEF_DIRECTIONS.get(re.sub(r"_\d+$", "", port), "INOUT") for port in ports}
         text = lef.lef_text(result.layout, name, result.pins[name], ports, directions, result.description.source)
         (out / "lef" / f"{name}.lef").write_text(text)
     return [out / "gds" / f"{cell}.gds"]

@@ -66,6 +66,12 @@ KINDS = {
         "defaults": {},
         "values": ("ratio", "schematic"),
     },
+    "pfm_bias": {
+        "devices": {"mirror": "pmos", "diode": "nmos", "vbp_decap": "pmos", "vbn_decap": "nmos"},
+        "required": ("mirror", "diode", "vbp_decap", "vbn_decap"),
+        "defaults": {},
+        "values": ("ratio", "schematic"),
+    },
 }
 MATCHED_TYPES = ("nmos", "pmos")
 DUMMIES = ("device", "poly")
@@ -299,12 +305,14 @@ def check_matched(source, kind, data, guard_ring):
 
 
 def check_values(source, data):
-    """The comparator's load ratio and the schematic that its layout is compared with."""
+    """The ratio of a drawn cell (the comparator's cross-coupled fingers for each diode finger,
+    the bias cell's mirror) and the schematic that its layout is compared with."""
     ratio = data.get("ratio")
     if ratio is None:
         raise DescriptionError(source, "ratio", "is missing")
+    what = "cross-coupled fingers" if data.get("kind") == "comparator" else "mirror units"
     if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
-        raise DescriptionError(source, "ratio", f"must be a whole number of cross-coupled fingers, not {ratio!r}")
+        raise DescriptionError(source, "ratio", f"must be a whole number of {what}, not {ratio!r}")
     schematic = data.get("schematic")
     if schematic is None:
         raise DescriptionError(source, "schematic", "is missing")

@@ -59,6 +59,10 @@ REFUSED_ON_LOAD = [
     ("comparator_load_length_below", "load.l", "0.125 um is below the kit minimum of 0.13 um"),
     ("comparator_no_schematic", "schematic", "is missing"),
     ("comparator_schematic_netlist", "schematic", "must name an xschem schematic (.sch), not 'xschem/comparator.spice'"),
+    ("bias_ratio_fraction", "ratio", "must be a whole number of mirror units, not 1.5"),
+    ("bias_decap_width_below", "vbn_decap.w", "0.145 um is below the kit minimum of 0.15 um"),
+    ("bias_decap_length_below", "vbp_decap.l", "0.125 um is below the kit minimum of 0.13 um"),
+    ("bias_no_decap", "vbn_decap", "is missing"),
 ]
 
 # accepted by the checker, refused when drawn
@@ -77,6 +81,11 @@ REFUSED_ON_BUILD = [
     ("comparator_pitch_low", "pitch", "the pitch height is 0.35 um short of the rows"),
     ("comparator_schematic_other", "schematic", "xschem/pfm_bias.sch draws 'pfm_bias', not 'comparator_schematic_other'"),
     ("comparator_schematic_missing", "schematic", "xschem/no_such_cell.sch: no such schematic"),
+    ("bias_ratio_two", "ratio", "the bias cell's mirror is drawn one to one, one unit for MBP and one for MBC, not 1:2"),
+    ("bias_mirror_fingers", "mirror.fingers", "the bias cell draws mirror with one finger"),
+    ("bias_pitch_narrow", "pitch", "the pitch width is 0.07 um short of the PMOS row"),
+    ("bias_pitch_low", "pitch", "the pitch height is 0.42 um short of the devices and routing rows"),
+    ("bias_nmos_row_wide", "pitch", "the pitch width is 0.91 um short of the NMOS row"),
 ]
 
 ACCEPTED = [
@@ -105,6 +114,8 @@ ACCEPTED = [
     "mirror_dummies_poly",
     "comparator_ratio_even",
     "comparator_pitch_low",
+    "bias_ratio_two",
+    "bias_decap_minimum",
 ]
 
 BUILT = [

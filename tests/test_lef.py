@@ -319,6 +319,10 @@ def test_library_cell(cell, library):
             assert any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in boxes), (port, x, y)
 
 
+# the bias cell makes VBN, and VBP carries IREF in and the bias out
+OWN_DIRECTIONS = {"pfm_bias": {"VBP": "INOUT", "VBN": "OUTPUT"}}
+
+
 @pytest.mark.parametrize("cell", library_cells())
 def test_library_directions(cell, library):
     _, first, _ = library
@@ -327,6 +331,7 @@ def test_library_directions(cell, library):
     for port, pin in pins.items():
         base = re.sub(r"_\d+$", "", port)
         direction = "INPUT" if base in inputs else "OUTPUT" if base == "OUT" else "INOUT"
+        direction = OWN_DIRECTIONS.get(cell, {}).get(port, direction)
         use = {"VDD": "POWER", "VSS": "GROUND"}.get(port, "SIGNAL")
         assert (pin["direction"], pin["use"]) == (direction, use), port
 

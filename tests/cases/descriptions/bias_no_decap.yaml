@@ -1,0 +1,10 @@
+cell: bias_no_decap
+kind: pfm_bias
+schematic: xschem/pfm_bias.sch
+mirror: {w: 0.30, l: 1.00}
+ratio: 2
+diode: {w: 0.30, l: 1.00}
+vbp_decap: {w: 1.00, l: 4.00}
+pitch: [9.60, 5.04]
+guard_ring: none
+pin_side: left
