@@ -35,14 +35,15 @@ temp = -20
 
 
 def configuration(out, cells, joined):
+    """cells maps each built cell to the names it was built as: itself, and its tile where it has one."""
     lines = [HEADER, "[library]"]
-    names = []
-    for cell in cells:
-        names += [f'"{cell}"', f'"{cell}_2x2"']
+    names = [f'"{name}"' for built in cells.values() for name in built]
     lines.append(f"cells = [{', '.join(names)}]")
     lines.append(f'layout = "{out.as_posix()}/gds/{{cell}}.gds"')
     lines.append(f'schematic = "{out.as_posix()}/spice/{{cell}}.spice"')
-    for cell in cells:
+    for cell, built in cells.items():
+        if f"{cell}_2x2" not in built:
+            continue
         lines += ["", "[[cell]]", f'name = "{cell}_2x2"',
                   f'schematic = ["{out.as_posix()}/spice/{cell}_2x2.spice", "{out.as_posix()}/spice/{cell}.spice"]']
         if joined.get(cell):
@@ -57,7 +58,7 @@ def main(argv=None):
     parser.add_argument("--optional", nargs="*", type=Path, default=[], help="descriptions that may be refused")
     arguments = parser.parse_args(argv)
 
-    built, refused, joined, device_free = [], [], {}, set()
+    built, refused, joined, device_free, names = [], [], {}, set(), {}
     (arguments.out / "cells").mkdir(parents=True, exist_ok=True)
     for path in arguments.required + arguments.optional:
         try:
@@ -71,6 +72,7 @@ def main(argv=None):
         # the layout check finds each cell's description by name
         shutil.copyfile(path, arguments.out / "cells" / path.name)
         built.append(result.description.cell)
+        names[result.description.cell] = result.cells
         joined[result.description.cell] = result.joined
         if result.description.kind == "tap_ring":
             device_free.add(result.description.cell)
@@ -80,10 +82,11 @@ def main(argv=None):
     if len(set(built)) != len(built):
         print("sweep: two descriptions name the same cell", file=sys.stderr)
         return 1
-    (arguments.out / "sweep.toml").write_text(configuration(arguments.out, built, joined))
+    (arguments.out / "sweep.toml").write_text(configuration(arguments.out, names, joined))
     # lvs refuses a schematic with no device, which a lone tie ring is
     with_devices = [cell for cell in built if cell not in device_free]
-    (arguments.out / "sweep_lvs.toml").write_text(configuration(arguments.out, with_devices, joined))
+    lvs_names = {cell: names[cell] for cell in with_devices}
+    (arguments.out / "sweep_lvs.toml").write_text(configuration(arguments.out, lvs_names, joined))
     print(f"sweep: {len(built)} descriptions built, {len(refused)} refused as their cases expect, "
           f"{len(built) - len(with_devices)} without devices left out of lvs")
     return 0
