@@ -518,9 +518,11 @@ mirror primitive's strip with ``ratios: [1, 1]`` (drain VBP, MBP, the common sou
 drain VBN) between two poly dummy lines, so that both devices see the same poly and diffusion
 on either side. The NMOS row is one strip: the two fingers of MCN on VSS diffusions, then MBN,
 whose drain at the right end lies right under MBC's drain. Every gate of a row is on one net, so
-the gates of each row hang from one poly bar on the row's contact row, with a single contact over
-MBP and one over MBN. VBP runs on Metal1 from MBP's drain to the contact over MBP, and VBN is one
-Metal1 column from MBC's drain down to MBN's, with a branch to the contact over MBN.
+the gates of each row hang from one poly bar on the row's contact row. Each bar has one contact,
+at the foot of its diode's drain column (MBP's drain for VBP, MBN's for VBN), where no pad of
+another net is near. VBN is one Metal1 column from MBC's drain down to MBN's. Where the NMOS row
+is longer than the PMOS row up to MBC's drain, the mirror moves right, so that MBN's drain still
+lies under MBC's.
 
 .. list-table::
    :header-rows: 1
@@ -530,10 +532,10 @@ Metal1 column from MBC's drain down to MBN's, with a branch to the contact over 
      - Place (um)
    * - VBP
      - Metal1
-     - MBP's drain column, (5.76, 2.94)
+     - foot of MBP's drain column, (5.76, 2.94)
    * - VBN
      - Metal1
-     - branch to MBN's gate contact, (8.16, 2.10)
+     - stub right of the VBN column on the NMOS contact row, (8.64, 2.10)
    * - VDD
      - Metal1
      - rail along the top edge, (4.80, 4.62)

@@ -83,9 +83,9 @@ REFUSED_ON_BUILD = [
     ("comparator_schematic_missing", "schematic", "xschem/no_such_cell.sch: no such schematic"),
     ("bias_ratio_two", "ratio", "the bias cell's mirror is drawn one to one, one unit for MBP and one for MBC, not 1:2"),
     ("bias_mirror_fingers", "mirror.fingers", "the bias cell draws mirror with one finger"),
-    ("bias_pitch_narrow", "pitch", "the pitch width is 0.07 um short of the PMOS row"),
+    ("bias_pitch_narrow", "pitch", "the pitch width is 0.07 um short of the rows"),
     ("bias_pitch_low", "pitch", "the pitch height is 0.42 um short of the devices and routing rows"),
-    ("bias_nmos_row_wide", "pitch", "the pitch width is 0.91 um short of the NMOS row"),
+    ("bias_nmos_row_wide", "pitch", "the pitch width is 0.55 um short of the rows"),
 ]
 
 ACCEPTED = [
