@@ -7,6 +7,7 @@ import yaml
 from description_cases import written
 from snopix import tech
 from snopix.build import build, build_file
+from snopix.describe import DescriptionError
 from snopix.primitives.bias import PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,3 +91,17 @@ def test_decaps_at_the_kit_minimum_are_drawn():
     data["vbn_decap"] = {"w": 0.15, "l": 0.13}
     result = build("pfm_bias", **data)
     assert sorted(result.pins["pfm_bias"]) == sorted(PORTS)
+
+
+# a short mirror leaves MBC's drain left of where the NMOS row's drain would end
+def test_long_nmos_row_moves_the_mirror():
+    data = yaml.safe_load((CELLS / "pfm_bias.yaml").read_text())
+    del data["cell"], data["kind"]
+    data.update(mirror={"w": 0.30, "l": 0.13}, vbp_decap={"w": 0.30, "l": 1.00},
+                vbn_decap={"w": 0.30, "l": 1.00, "fingers": 2}, pitch=[5.76, 4.20])
+    result = build("pfm_bias", **data)
+    nmos = (region(result, "Activ") - region(result, "NWell")).not_interacting(region(result, "pSD"))
+    assert nmos.count() == 1 and nmos.bbox().left >= 105
+    with pytest.raises(DescriptionError) as error:
+        build("pfm_bias", **dict(data, pitch=[5.28, 4.20]))
+    assert "the pitch width is" in str(error.value) and "short of the rows" in str(error.value)
