@@ -29,7 +29,9 @@ Findings of the first review
        0.262 pA out of it (``pd_leak_discharge``) over the five corners, with the spread as the
        stretch row ``pd_leak_spread`` (0.046 pA to 0.445 pA). ``f_20pa_mismatch_standin`` holds
        3.01 % to 3.45 % (report on the pixel schematic), and ``pixel_sweep_standin`` 46.0 dB
-       to 60.0 dB.
+       to 60.0 dB. On the extracted pixel (``signoff run`` at commit f1a9855) ``pd_leak`` gives
+       at most 0.162 pA into PD and 0.185 pA out of it, ``f_20pa_mismatch_standin`` 4.27 % to
+       4.51 % and ``linear_range_standin`` 54.0 dB to 60.0 dB (report "Pixel layout").
    * - 2
      - Threshold shift over corners against the f_20pa window and the reset latch
      - high
@@ -41,7 +43,8 @@ Findings of the first review
        row ``reset_margin``), and ``f_20pa_standin`` runs at 3.78 kHz to 4.27 kHz. ``f_20pa``
        on the PDK's card is defeated by the card (finding 14). At sf and fs at -20 C and 85 C
        V- lies 0.039 V to 0.056 V below VTH and f at 20 pA is 3.83 kHz to 4.20 kHz (report "PFM
-       pixel at the crossings").
+       pixel at the crossings"). On the extracted pixel ``f_20pa_standin`` runs at 3.83 kHz to
+       4.31 kHz with D1 of 3.60 um (report "Pixel layout"); the crossings were not run on it.
    * - 3
      - Prediction without leakage or the real reset level
      - medium
@@ -81,11 +84,11 @@ Findings of the first review
        95 % of C_PD (``tests/test_rate_equation.py``), so a doubled D1 moves f far outside its
        row. The fault ``double_pd_area`` (``tests/faults/double_pd_area.patch``) grows D1 to
        5.09 um (from 3.60 um) in both the description and the schematic, and the same patch makes the sweep's
-       case ``pfm_pixel_double_pd``, which must pass DRC and LVS. Until the bias cell has a
-       layout, ``f_20pa_standin`` is judged on the schematic, where the fault gave 1.81 kHz to
-       1.93 kHz at four corners (``signoff run`` at commit a52c9f1). At ss_hot that run gave no
-       figure, because the bench's window then held only four resets, so the window was
-       lengthened to 16 predicted periods.
+       case ``pfm_pixel_double_pd``, which must pass DRC and LVS. On the extracted pixel the
+       fault gives 2.16 kHz to 2.42 kHz at the five corners and is caught by
+       ``f_20pa_standin`` (``signoff run`` at commit f1a9855). An earlier run on the schematic
+       gave no figure at ss_hot, because the bench's window then held only four resets, so the
+       window was lengthened to 16 predicted periods.
    * - 7
      - Resistance extraction of cells that hold photodiodes
      - high
@@ -211,7 +214,9 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        ``tests/test_cards.py`` and ``tests/test_standin.py`` cover the card generator and the
        stand-in runner. On the pixel schematic ``f_20pa_standin`` and
        ``f_20pa_mismatch_standin`` hold, while ``f_20pa`` misses at every corner on the PDK's
-       card (6.03 kHz to 48.70 kHz). ``linear_range_standin`` holds 46.0 dB to 60.0 dB.
+       card (6.03 kHz to 48.70 kHz). ``linear_range_standin`` holds 46.0 dB to 60.0 dB. The
+       extracted pixel behaves alike: ``f_20pa`` gives 5.99 kHz to 49.10 kHz on the PDK's card
+       and ``f_20pa_standin`` 3.83 kHz to 4.31 kHz (``signoff run`` at commit f1a9855).
    * - 15
      - GMIN and the tolerances swamp pA figures
      - high
@@ -238,7 +243,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        included, and finds 38.38 um2 of the frame left for routing with the schematic's sizes
        (report "Floorplan of the PFM pixel"). The comparator's layout, ties and well band
        included, is 9.60 um x 4.20 um (``comparator.area_um2`` 40.32 um2 in the sign-off run).
-       ``pixel_area`` on the layout is 92.736 um2 (``signoff run`` at commit a52c9f1), the
+       ``pixel_area`` on the layout is 92.736 um2 (``signoff run`` at commit f1a9855), the
        frame of 20 x 23 tracks, which ``tests/test_pixel_layout.py`` compares with the hand
        product 9.60 um x 9.66 um.
    * - 18
@@ -256,7 +261,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        um of the 9.60 um x 9.66 um frame.
      - The schematic benches run on the compact sizes, with the loads at L 1.75 um and a
        low-switching inverter, and ``snopix.floorplan`` fits them in the frame. The pixel layout
-       fits the frame with them (``pixel_area`` 92.736 um2, ``signoff run`` at commit a52c9f1),
+       fits the frame with them (``pixel_area`` 92.736 um2, ``signoff run`` at commit f1a9855),
        with MP3 in a second n-well on the upper edge, because the comparator's PMOS row has no
        room for it.
    * - 20
@@ -265,7 +270,8 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - A current out of PD only adds to the photocurrent. The budget is split into at most
        0.3 pA into PD and at most 0.5 pA out of it.
      - ``pd_leak`` with ``pd_leak_charge`` (at most 0.3 pA) and ``pd_leak_discharge`` (at most
-       0.5 pA) on the schematic: 0.183 pA and 0.262 pA at ff_hot.
+       0.5 pA) on the schematic: 0.183 pA and 0.262 pA at ff_hot. On the extracted pixel
+       (``signoff run`` at commit f1a9855): 0.162 pA and 0.185 pA at ff_hot.
    * - 21
      - ``array_count`` still does not fit CI
      - high
@@ -282,7 +288,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        In the comparator's layout only the n-well, the VDD rail and the outline lie within
        0.09 um of that edge (``tests/test_comparator_layout.py``), and the PMOS gate contacts
        sit 0.27 um above it. The mirrored pixel tile ``pfm_pixel_2x2`` passes DRC on the full
-       deck (``signoff run`` at commit a52c9f1), with the rows meeting at their upper edges.
+       deck (``signoff run`` at commit f1a9855), with the rows meeting at their upper edges.
    * - 23
      - The keep-out covered the whole diode, so its cathode could not be contacted
      - medium
@@ -303,7 +309,8 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        blocks (packed height 8.94 um). In the layout the reset pair sits above the output pair
        in the left column, and D1 grows from the upper right corner, so a 5.09 um D1 fits. The
        sweep builds ``pfm_pixel_double_pd`` from the fault's patch and judges it by DRC and LVS
-       (``make sweep``), and the fault itself waits for the bias cell's layout.
+       (``make sweep``), and the fault is caught by ``f_20pa_standin`` on the extracted pixel
+       (report "Pixel layout").
 
 Cases found on the pixel schematic
 ----------------------------------
@@ -376,3 +383,46 @@ Cases found on the comparator layout
        of the estimate under a different assignment of draws to devices.
      - ``benches/study/finger_mismatch.py``, report "Comparator layout".
      - explained
+
+Cases found on the pixel layout
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30 12
+
+   * - No.
+     - Case
+     - Finding and rule
+     - Covered by
+     - Status
+   * - P1
+     - The wiring on PD lowers the rate by a sixth
+     - The extracted pixel puts 2.91 fF of wiring on PD, mostly to VSS under the shield and to
+       VDD, and with D1 of 4.08 um gave 3.30 kHz at 20 pA at tt. D1 is shrunk to 3.60 um, which
+       gives 4.01 kHz and still carries about 77 % of C_PD.
+     - ``benches/study/d1_side.sh``, ``f_20pa_standin`` on the extracted pixel, report "Pixel
+       layout".
+     - fixed
+   * - P2
+     - The mismatch rows hold with little margin
+     - sigma/mean of f at 20 pA is 4.27 % to 4.51 % on the derived card and 4.54 % to 4.71 % on
+       the PDK's card against 5 %, while the schematic gave 3.0 % to 3.6 %. No sample is an
+       outlier. A larger pair or a wider swing would add margin, and neither fits the frame
+       as drawn.
+     - ``f_20pa_mismatch`` and ``f_20pa_mismatch_standin`` in ``signoff run`` at commit
+       f1a9855.
+     - met with a thin margin
+   * - P3
+     - MP3 has no room in the comparator's n-well band
+     - The comparator's PMOS row fills the frame's width, so MP3 sits in a second n-well on the
+       upper edge with its own n-tap, which the mirrored row above shares.
+     - ``tests/test_pixel_layout.py`` (two wells), DRC of ``pfm_pixel_2x2``.
+     - drawn, two n-taps instead of one
+   * - P4
+     - The sign-off's extraction reads a salicide-blocked D1 as a Schottky diode
+     - The kit's Magic rules take Recog.diode under SalBlock as a Schottky diode, so the blocked
+       photodiode would not extract as a dantenna. The kit's KLayout LVS rules derive a dantenna
+       without looking at SalBlock (read in the rule deck, not run).
+     - ``brief:photodiode_salblock`` in ``signoff/pending``.
+     - not built

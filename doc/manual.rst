@@ -625,7 +625,7 @@ short against the period of about 250 us at 20 pA. A larger decap would lengthen
 little gain.
 
 With the layout in place, the sign-off takes the extracted bias cell into the pixel's rows, which
-it judges on the pixel's schematic until the pixel's layout exists. The report "Bias cell layout"
+it judges on the extracted pixel (report "Pixel layout"). The report "Bias cell layout"
 gives both decaps' capacitance at each corner and compares the pixel's rows before and after the
 layout. Note that the extracted cell changes the pixel's random draws in the mismatch rows, so
 sigma/mean of a corner can move by more than the decaps do.

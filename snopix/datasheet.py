@@ -91,8 +91,8 @@ LIMITATIONS = {
         "Rows without the suffix ``_standin`` are simulated on the PDK's dantenna card, which ngspice 45 "
         "evaluates with an area-independent dark current of tens to hundreds of pA, so ``f_20pa`` and "
         "``linear_range`` miss there and stay open as ``tool:`` rows. The ``_standin`` rows run the same "
-        "benches on the card without its breakdown branch. Rows of the comparator alone are in its own "
-        "datasheet."
+        "benches on the card without its breakdown branch. The mismatch rows hold with little margin "
+        "against 5 % (report \"Pixel layout\"). Rows of the comparator alone are in its own datasheet."
     ),
     "schmitt": (
         "With the source follower of the planned pixel in front, v_low lies below the lowest level "
@@ -117,7 +117,7 @@ FIGURES = {
     "schmitt": [("schmitt_levels", "v_low", "V", "run.log"), ("schmitt_levels", "v_high", "V", "run.log")],
     "starved_inverter": [],
     "comparator": [("comparator_dc", "v_low", "V", "run.log"), ("comparator_dc", "v_high", "V", "run.log")],
-    "pfm_pixel": [],
+    "pfm_pixel": [("pixel_sweep", "range_db", "dB", "post.log")],
     "photodiode": [("photodiode_cap", "c_hand_ff", "fF", "post.log"),
                    ("photodiode_cap", "c_wiring_ff", "fF", "post.log"),
                    ("photodiode_leak", "ileak_03_pa", "pA", "run.log"),
@@ -204,8 +204,9 @@ def read_values(path, rows, corners_of=None, optional=()):
     return values
 
 
-def read_figures(run_folder, figures):
-    """Printed bench figures at each corner, from the run logs of a sign-off run."""
+def read_figures(run_folder, figures, optional=False):
+    """Printed bench figures at each corner, from the run logs of a sign-off run. With optional,
+    a log that prints no figure leaves its corner out, and the datasheet says 'no figure'."""
     values = {}
     for bench, name, _, log_name in figures:
         for corner in CORNERS:
@@ -215,6 +216,8 @@ def read_figures(run_folder, figures):
             except OSError:
                 raise DatasheetError(f"cannot read {log}") from None
             match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+            if not match and optional:
+                continue
             if not match:
                 raise DatasheetError(f"{log} prints no {name}")
             try:
@@ -265,7 +268,8 @@ def render(description, rows, values, run):
             bound += " at " + ", ".join(f"{name} {value}" for name, value in row["at"].items())
         measured.append([row["name"], row.get("unit", "")] + cells + [bound])
     for bench, name, unit, _ in FIGURES[kind]:
-        cells = [f"{values[(f'{bench}.{name}', corner)]:.4g}" for corner in CORNERS]
+        cells = [f"{values[(f'{bench}.{name}', corner)]:.4g}" if (f"{bench}.{name}", corner) in values
+                 else "no figure" for corner in CORNERS]
         measured.append([f"{bench}.{name}", unit] + cells + ["none"])
     lines += ["Measured", "--------", "",
               f"Figures on the extracted layout, from ``{run['command']}`` (signoff {run['version']}), "
@@ -327,7 +331,7 @@ def main(argv=None):
         optional = [row["name"] for row in rows if description.cell in BENCHES]
         values = read_values(arguments.run / "spec" / "values.csv", [row["name"] for row in rows],
                              {row["name"]: row["corners"] for row in rows if "corners" in row}, optional)
-        values.update(read_figures(arguments.run, FIGURES[description.kind]))
+        values.update(read_figures(arguments.run, FIGURES[description.kind], optional=description.cell in BENCHES))
         report = json.loads((arguments.run / "report.json").read_text())
     except (DatasheetError, describe.DescriptionError, OSError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

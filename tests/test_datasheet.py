@@ -164,3 +164,12 @@ def test_render_prints_missing_and_layout_values():
     assert line.split()[2:7] == ["no", "value", "20", "no", "value"]
     area = next(line for line in text.splitlines() if line.startswith("pixel_area"))
     assert "92.736" in area and "same" in area
+
+
+def test_optional_figures_may_be_missing(tmp_path):
+    write_logs(tmp_path, lambda corner: "v_low = 0.25\n" if corner != "tt" else "no figure here\n")
+    figures = [("schmitt_levels", "v_low", "V", "run.log")]
+    values = datasheet.read_figures(tmp_path, figures, optional=True)
+    assert ("schmitt_levels.v_low", "tt") not in values and values[("schmitt_levels.v_low", "ff_hot")] == 0.25
+    with pytest.raises(DatasheetError, match="prints no v_low"):
+        datasheet.read_figures(tmp_path, figures)

@@ -15,7 +15,7 @@ rm -rf "$work"; mkdir -p "$work"
 
 sed -e "s/^diode: .*/diode: {w: $side, l: $side}/" -e "s#^schematic: .*#schematic: $work/pfm_pixel.sch#" \
     cells/pfm_pixel.yaml > "$work/pfm_pixel.yaml"
-sed -e "s/^l=.*u$/l=${side}u/" -e "s/^w=.*u$/w=${side}u/" xschem/pfm_pixel.sch > "$work/pfm_pixel.sch"
+sed -e "/name=D1$/,/^}/{s/^l=.*u$/l=${side}u/;s/^w=.*u$/w=${side}u/}" xschem/pfm_pixel.sch > "$work/pfm_pixel.sch"
 grep -q "^l=${side}u$" "$work/pfm_pixel.sch" || { echo "d1_side: no D1 size found in the schematic" >&2; exit 1; }
 .venv/bin/python -m snopix.schematic --out "$work/spice" "$work/pfm_pixel.sch" > /dev/null
 .venv/bin/python -m snopix.cli build --out "$work" "$work/pfm_pixel.yaml" > /dev/null
