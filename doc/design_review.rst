@@ -408,10 +408,11 @@ Cases found on the pixel layout
      - The mismatch rows hold with little margin
      - sigma/mean of f at 20 pA is 4.27 % to 4.51 % on the derived card and 4.54 % to 4.71 % on
        the PDK's card against 5 %, while the schematic gave 3.0 % to 3.6 %. No sample is an
-       outlier. A larger pair or a wider swing would add margin, and neither fits the frame
-       as drawn.
+       outlier. Over 200 samples at tt the extracted pixel gives 3.71 % and the schematic with
+       the same D1 3.83 %, so the sign-off's 40 seeds sit at the top of the scatter. A larger
+       pair or a wider swing would add margin, and neither fits the frame as drawn.
      - ``f_20pa_mismatch`` and ``f_20pa_mismatch_standin`` in ``signoff run`` at commit
-       f1a9855.
+       f1a9855, ``benches/study/mismatch_samples.py --netlist`` (report "Pixel layout").
      - met with a thin margin
    * - P3
      - MP3 has no room in the comparator's n-well band

@@ -48,15 +48,23 @@ def main():
     parser.add_argument("--samples", type=int, default=200)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--study-inverter", action="store_true")
+    parser.add_argument("--netlist", type=Path,
+                        help="pfm_pixel and pfm_bias from another netlist, such as the cells.spice of a sign-off run")
     arguments = parser.parse_args()
 
-    cells = "".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text() for cell in ("pfm_pixel", "pfm_bias"))
+    if arguments.netlist:
+        cells = arguments.netlist.read_text()
+        for cell in ("pfm_pixel", "pfm_bias"):
+            if not re.search(rf"^\.subckt {cell} ", cells, re.M | re.I):
+                sys.exit(f"mismatch_samples: {arguments.netlist} holds no .subckt {cell}")
+    else:
+        cells = "".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text() for cell in ("pfm_pixel", "pfm_bias"))
     if arguments.study_inverter:
         for new, old in STUDY_INVERTER.items():
             if new not in cells:
                 sys.exit(f"mismatch_samples: the netlist has no line '{new}'")
             cells = cells.replace(new, old)
-    variant = "study_inverter" if arguments.study_inverter else "schematic"
+    variant = "study_inverter" if arguments.study_inverter else "netlist" if arguments.netlist else "schematic"
     base = ROOT / "build" / "study" / "mismatch_samples" / variant
     base.mkdir(parents=True, exist_ok=True)
     netlist = base / "cells.spice"

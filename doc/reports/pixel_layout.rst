@@ -162,13 +162,16 @@ Weaknesses
 ----------
 
 The mismatch rows hold with little margin. sigma/mean of f is 4.27 % to 4.51 % on the derived
-card and 4.54 % to 4.71 % on the PDK's card, against 5 %, while a sigma taken from 40 samples
-scatters by about 11 %. The schematic gave 3.0 % to 3.6 %. The samples hold no outlier (at tt on
-the derived card the 40 rates run from 3.656 kHz to 4.476 kHz), so the spread is the comparator's
-offset over a swing of about 0.35 V. The extracted netlist also orders the devices differently
-from the schematic, which gives every sample other random draws, so part of the change can be
-the draws and not the layout. Only a larger pair or a wider swing would add margin, and the
-comparator's PMOS row has no room for a larger pair in this frame.
+card and 4.54 % to 4.71 % on the PDK's card, against 5 %, while the schematic gave 3.0 % to 3.6 %.
+The samples hold no outlier (at tt on the derived card the 40 rates run from 3.656 kHz to
+4.476 kHz). Over 200 samples at tt on the derived card (``benches/study/mismatch_samples.py
+--corners tt --netlist`` with the extracted pixel and bias cell of the run), sigma/mean is 3.71 %
+on the extracted pixel and 3.83 % on the schematic with the same D1, and the five blocks of 40
+samples give 4.35 %, 3.60 %, 3.34 %, 3.28 % and 3.88 % on the extracted pixel. The first block
+holds the seeds of the sign-off, so its 4.35 % lies at the top of the scatter of a 40-sample
+estimate, and the layout itself does not widen the spread. A 40-sample row that holds 3.7 % on
+average still comes within 15 % of its limit, and only a larger pair or a wider swing would add
+margin; the comparator's PMOS row has no room for a larger pair in this frame.
 
 MP3 sits in a second n-well on the upper edge with its own n-tap, so the pixel has two n-taps and
 not one. The comparator's PMOS row fills the width of the frame and has no room for MP3. In the

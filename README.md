@@ -1,6 +1,6 @@
 # snopix
 
-snopix draws layout primitives on IHP SG13G2 with KLayout's Python module and builds the pulse-frequency-modulation pixel of the paper "Low-voltage operation of a CMOS image sensor based on pulse frequency modulation" from them. Each cell is described by a YAML file in `cells/`, from which `make` draws a GDS layout and writes a SPICE subcircuit and a LEF abstract, for the cell and for a 2x2 tile of it. The reference manual is `doc/manual.rst`.
+snopix draws layout primitives on IHP SG13G2 with KLayout's Python module and builds the pulse-frequency-modulation pixel of the paper "Low-voltage operation of a CMOS image sensor based on pulse frequency modulation" from them. Each cell is described by a YAML file in `cells/`, from which `make` draws a GDS layout and writes a SPICE subcircuit and a LEF abstract, for the cell and, for the primitives and the pixel, for a 2x2 tile of it. The comparator, the pixel and the bias cell are compared with their xschem schematics. The reference manual is `doc/manual.rst`.
 
 ## Fresh machine
 
