@@ -34,7 +34,7 @@ SUMMARY = {
     ),
     "pfm_pixel": (
         "The cell is the pulse-frequency-modulation pixel. The photocurrent discharges D1 from VR until PD "
-        "falls to V-, where the comparator X1 flips, REL falls, the inverter raises RST and the NMOS pair "
+        "falls to V-, where the comparator X1 flips, REL falls, X3 raises RST and the NMOS pair "
         "M1A and M1B resets PD to VR. X1 releases at V+, and the starved pull-up MS holds the reset for a "
         "few tens of ns. While RST is high, M2 pulls COL low through the row select M3. The rate is about "
         "4 kHz at 20 pA and scales with the photocurrent."
@@ -139,8 +139,9 @@ DEVICE_NAMES = {
     "pullup": "pull-up MS",
     "output": "output NMOS MO",
     "reset": "reset pair M1A and M1B, each",
-    "inverter_p": "inverter PMOS MP3",
-    "inverter_n": "inverter NMOS MN3",
+    "inverter_p": "X3 PMOS MP3",
+    "inverter_n": "X3 NMOS stack MN3 and MN4, each",
+    "feedback_n": "X3 feedback NMOS MN5",
     "pulldown": "column pull-down M2",
     "select": "row select M3",
 }

@@ -67,9 +67,9 @@ KINDS = {
         "values": ("ratio", "schematic"),
     },
     "pfm_pixel": {
-        "devices": {"reset": "nmos", "inverter_p": "pmos", "inverter_n": "nmos", "pulldown": "nmos",
-                    "select": "nmos"},
-        "required": ("reset", "inverter_p", "inverter_n", "pulldown", "select"),
+        "devices": {"reset": "nmos", "inverter_p": "pmos", "inverter_n": "nmos", "feedback_n": "nmos",
+                    "pulldown": "nmos", "select": "nmos"},
+        "required": ("reset", "inverter_p", "inverter_n", "feedback_n", "pulldown", "select"),
         "defaults": {},
         "sizes": {"diode": "dantenna", "aperture": None},
         "values": ("comparator", "schematic", "keep_out"),

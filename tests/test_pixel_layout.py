@@ -179,6 +179,7 @@ def test_doubled_diode_builds_in_the_same_frame(tmp_path):
     ({"comparator": "cells/no_such.yaml"}, "comparator", "the comparator description is refused"),
     ({"reset": {"w": 0.15, "l": 0.13, "fingers": 2}}, "reset.fingers", "the pixel draws reset with one finger"),
     ({"select": {"w": 0.45, "l": 0.13}}, "select.w", "select and pulldown need one width"),
+    ({"feedback_n": {"w": 0.15, "l": 0.13, "fingers": 2}}, "feedback_n.fingers", "the pixel draws feedback_n with one finger"),
     ({"pitch": [9.12, 9.66]}, "pitch", "the pitch width is 0.48 um short of the comparator"),
     ({"pitch": [10.08, 9.66]}, "comparator", "the comparator is 9.6 um wide, not the pixel's 10.08 um"),
 ])
@@ -207,7 +208,7 @@ def test_refused_on_load(tmp_path, changes, key, reason):
 
 
 def test_missing_keys_are_refused(tmp_path):
-    for key in ("comparator", "keep_out", "diode", "reset"):
+    for key in ("comparator", "keep_out", "diode", "reset", "feedback_n"):
         data = yaml.safe_load((CELLS / "pfm_pixel.yaml").read_text())
         del data[key]
         path = tmp_path / "pfm_pixel.yaml"

@@ -5,15 +5,17 @@ from standin_run import ROOT, figures, header, run
 # mismatch sample 51 at ff and 85 C, with the instance order of the xschem netlist: with the
 # inverter of the compact study (MP3 0.30 um, MN3 0.15 um) REL fell only half way before the latch
 # had flipped, M1 lifted PD past V+ and the reset stopped at 0.39 V, so f at 20 pA came out near
-# 14 kHz; a lower inverter threshold makes RST wait for the latch
+# 14 kHz; X3's feedback MN5 makes RST rise to VDD once it starts to rise
 SAMPLE = 51
 # the schematic has no wiring, and the extracted pixel adds about 3 fF to PD (manual, section Pixel
 # layout), which D1 was shrunk to make up for, so the schematic's PD gets it as one capacitor here
 WIRING = "Cwiring pd vss 3f\n"
+# the study's inverter in place of X3: MN3 drives RST directly, and MN4 and MN5 are left out
 EARLIER_INVERTER = {
     "XMP3 RST REL VDD VDD sg13_lv_pmos w=0.15u": "XMP3 RST REL VDD VDD sg13_lv_pmos w=0.3u",
-    "XMN3 RST REL VSS VSS sg13_lv_nmos w=0.9u": "XMN3 RST REL VSS VSS sg13_lv_nmos w=0.15u",
+    "XMN3 N1 REL VSS VSS sg13_lv_nmos w=0.3u": "XMN3 RST REL VSS VSS sg13_lv_nmos w=0.15u",
 }
+TRIGGER = ("XMN4 ", "XMN5 ")
 
 
 def rate(tmp_path, cells):
@@ -49,4 +51,7 @@ def test_earlier_inverter_fails_the_same_sample(tmp_path, cells):
     for new, old in EARLIER_INVERTER.items():
         assert new in cells
         cells = cells.replace(new, old)
+    lines = cells.splitlines(keepends=True)
+    assert sum(line.startswith(TRIGGER) for line in lines) == 2
+    cells = "".join(line for line in lines if not line.startswith(TRIGGER))
     assert rate(tmp_path, cells) > 5.0

@@ -28,7 +28,6 @@ N 740 -200 800 -200 {lab=REL}
 N 800 -260 800 -200 {lab=REL}
 N 800 -200 800 -140 {lab=REL}
 N 840 -230 840 -200 {lab=RST}
-N 840 -200 840 -170 {lab=RST}
 N 840 -200 1000 -200 {lab=RST}
 N 1000 -200 1000 -140 {lab=RST}
 N 1000 -140 1080 -140 {lab=RST}
@@ -93,7 +92,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -140 0 0 {name=MN3
 l=0.13u
-w=0.9u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -129,3 +128,29 @@ C {lab_pin.sym} 930 -260 0 1 {name=p19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 930 -140 0 1 {name=p20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1210 -280 0 1 {name=p21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1210 -140 0 1 {name=p22 sig_type=std_logic lab=VSS}
+T {X3: MP3 with the NMOS stack MN3, MN4 and the feedback MN5 from RST, a half Schmitt trigger} 760 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -140 0 0 {name=MN4
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=MN5
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 840 -170 0 1 {name=p23 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1420 -170 0 1 {name=p24 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1380 -140 0 0 {name=p25 sig_type=std_logic lab=REL}
+C {lab_pin.sym} 1420 -110 0 1 {name=p26 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1420 -140 0 1 {name=p27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 -330 0 1 {name=p28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 -300 0 0 {name=p29 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1420 -270 0 1 {name=p30 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1420 -300 0 1 {name=p31 sig_type=std_logic lab=VSS}

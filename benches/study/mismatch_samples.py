@@ -20,11 +20,12 @@ from headers import header
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -20), "ss_hot": ("ss", 85), "ff_cold": ("ff", -20), "ff_hot": ("ff", 85)}
 
-# the inverter of the compact front-end study, for comparison with the schematic's
+# the inverter of the compact front-end study in place of X3, for comparison with the schematic's
 STUDY_INVERTER = {
     "XMP3 RST REL VDD VDD sg13_lv_pmos w=0.15u": "XMP3 RST REL VDD VDD sg13_lv_pmos w=0.3u",
-    "XMN3 RST REL VSS VSS sg13_lv_nmos w=0.9u": "XMN3 RST REL VSS VSS sg13_lv_nmos w=0.15u",
+    "XMN3 N1 REL VSS VSS sg13_lv_nmos w=0.3u": "XMN3 RST REL VSS VSS sg13_lv_nmos w=0.15u",
 }
+TRIGGER = ("XMN4 ", "XMN5 ")
 
 
 def sample(job):
@@ -64,6 +65,7 @@ def main():
             if new not in cells:
                 sys.exit(f"mismatch_samples: the netlist has no line '{new}'")
             cells = cells.replace(new, old)
+        cells = "".join(line for line in cells.splitlines(keepends=True) if not line.startswith(TRIGGER))
     variant = "study_inverter" if arguments.study_inverter else "netlist" if arguments.netlist else "schematic"
     base = ROOT / "build" / "study" / "mismatch_samples" / variant
     base.mkdir(parents=True, exist_ok=True)

@@ -28,7 +28,6 @@ SHIELD_TIE_Y = 6720
 VSS_PIN_Y = 6300
 PD_ROUTE_Y = 5040
 VSS_X = 2400
-REL_VIA_X = 1440
 
 
 def comparator_cell(layout, description):
@@ -58,8 +57,9 @@ def layout(canvas, description, pitch):
     sizes = description.devices
     reset, select, pulldown = (nm_size(sizes[key]) for key in ("reset", "select", "pulldown"))
     inverter_p, inverter_n = nm_size(sizes["inverter_p"]), nm_size(sizes["inverter_n"])
+    feedback_n = nm_size(sizes["feedback_n"])
     for key, size in (("reset", reset), ("select", select), ("pulldown", pulldown),
-                      ("inverter_p", inverter_p), ("inverter_n", inverter_n)):
+                      ("inverter_p", inverter_p), ("inverter_n", inverter_n), ("feedback_n", feedback_n)):
         if size.fingers != 1:
             raise LayoutError(f"the pixel draws {key} with one finger", key=f"{key}.fingers")
     if select.width != pulldown.width:
@@ -101,9 +101,12 @@ def layout(canvas, description, pitch):
         raise LayoutError("the keep-out reaches over D1's contact column", key="aperture")
     column_x = half(column[0] + column[2])
 
-    # upper left: inverter, reset pair, output pair
+    # upper left: X3 (MP3, the NMOS stack MN4 and MN3 and the feedback MN5), reset pair, output pair
     mp3 = Strip("p", [Diffusion("RST"), Gate("MP3", "REL", inverter_p.width, inverter_p.length), Diffusion("VDD")])
-    mn3 = Strip("n", [Diffusion("RST"), Gate("MN3", "REL", inverter_n.width, inverter_n.length), Diffusion("VSS")])
+    stack = Strip("n", [Diffusion("RST"), Gate("MN4", "REL", inverter_n.width, inverter_n.length), Diffusion("N1"),
+                        Gate("MN3", "REL", inverter_n.width, inverter_n.length), Diffusion("VSS")])
+    feedback = Strip("n", [Diffusion("N1"), Gate("MN5", "RST", feedback_n.width, feedback_n.length),
+                           Diffusion("VDD")])
     well_left = max(rule("NW_d") - edge, 0)
     output = Strip("n", [Diffusion("COL"), Gate("M3", "ROW", select.width, select.length),
                          Diffusion("DRAIN", contacted=False), Gate("M2", "RST", pulldown.width, pulldown.length),
@@ -115,13 +118,19 @@ def layout(canvas, description, pitch):
     place(output, grid_x() - rule("Cnt_c") - half_contact)
     place(pair, grid_x() - rule("Cnt_c") - half_contact)
 
-    # the inverter's drains stand over the reset pair's gate contact, which takes RST on Metal2
+    # X3's drains stand over the reset pair's gate contact, which takes RST on Metal2, and MN4's
+    # gate under MP3's, so that one poly line carries REL through both
     m1a, m1b = pair.gates
     bar_x = half(m1a.left + m1b.right)
     start = bar_x - rule("Cnt_c") - half_contact
     if start < well_left + rule("NW_c"):
         raise LayoutError("the inverter's well reaches past the left edge", key="reset.l")
-    align([mp3, mn3], start)
+    place(mp3, start)
+    place(stack, start, {1: mp3.gates[0].centre})
+    if stack.gates[0].centre != mp3.gates[0].centre or stack.items[0].x != mp3.items[0].x:
+        raise LayoutError("MN4 does not line up under MP3", key="inverter_n.l")
+    # MN5's N1 stands over the stack's N1, clear of the REL line on its left
+    place(feedback, max(stack.items[2].x - half_contact - rule("Cnt_c"), stack.gates[0].right + rule("Gat_d")))
 
     # y of each strip
     output_y = ROW_CONTACT_Y + pad_reach + half(output.height)
@@ -135,16 +144,22 @@ def layout(canvas, description, pitch):
     pair_contact_y = pair_top + reach
     gate_contact_y = pair_contact_y + upper(pad) + rule("Gat_b") + half(pad)
     n_bottom = gate_contact_y + upper(landing) + rule("M1_b")
-    mn3_y = n_bottom + half(mn3.height)
-    n_top = mn3_y + upper(mn3.height)
-    well_bottom = n_top + rule("NW_d")
+    stack_y = n_bottom + half(stack.height)
+    n_top = stack_y + upper(stack.height)
+    # MN5 above the stack, its gate's end cap Gat.b from MN3's, and its gate contact above it
+    feedback_y = max(n_top + rule("Act_b") + half(feedback.height),
+                     n_top + 2 * rule("Gat_c") + rule("Gat_b") + half(feedback_n.width))
+    feedback_top = feedback_y + upper(feedback.height)
+    # the contact's Metal1 runs along y, so it reaches M1.c1 further towards MN5's pads
+    feedback_contact_y = feedback_top + pad_reach + rule("M1_c1")
+    well_bottom = feedback_top + rule("NW_d")
     mp3_y = well_bottom + rule("NW_c") + half(mp3.height)
     p_top = mp3_y + upper(mp3.height)
     if p_top + rule("NW_c") > height:
         raise LayoutError(f"the pitch height is {(p_top + rule('NW_c') - height) / 1000:g} um short of the "
                           "inverter", key="pitch")
 
-    for strip, y in ((mp3, mp3_y), (mn3, mn3_y), (output, output_y), (pair, pair_y)):
+    for strip, y in ((mp3, mp3_y), (stack, stack_y), (feedback, feedback_y), (output, output_y), (pair, pair_y)):
         draw_strip(canvas, strip, y)
 
     # MP3's well on the upper edge, with its n-tap beside MP3
@@ -159,13 +174,34 @@ def layout(canvas, description, pitch):
     if well_right + rule("NW_d") > activ[0]:
         raise LayoutError("the inverter's well reaches D1", key="diode")
 
-    # inverter gate: one poly line through both devices, contacted below MN3
+    # REL: MP3's poly runs down into MN4's, and a bar below the stack joins MN4 and MN3
     gate = mp3.gates[0]
-    gate_to_row(canvas, gate, mp3, mn3_y)
-    gate_to_row(canvas, mn3.gates[0], mn3, gate_contact_y)
-    poly_contact(canvas, gate.centre, gate_contact_y)
+    mn4, mn3 = stack.gates
+    gate_to_row(canvas, gate, mp3, stack_y)
+    for item in (mn4, mn3):
+        gate_to_row(canvas, item, stack, gate_contact_y)
+    # as tall as the contact pad, so that no notch is left between the pad and the gates
+    canvas.box("GatPoly", mn4.left, gate_contact_y - half(pad), mn3.right, gate_contact_y + upper(pad))
+    rel_x = stack.items[2].x
+    poly_contact(canvas, rel_x, gate_contact_y)
     drain_x = mp3.items[0].x
-    canvas.box("Metal1", drain_x - half_contact, mn3.items[0].top, drain_x + upper(rule("Cnt_a")), mp3.items[0].bottom)
+    canvas.box("Metal1", drain_x - half_contact, stack.items[0].top, drain_x + upper(rule("Cnt_a")), mp3.items[0].bottom)
+
+    # N1 between the stack and MN5
+    low_n1, high_n1 = stack.items[2], feedback.items[0]
+    canvas.box("Metal1", min(low_n1.x, high_n1.x) - half_contact, low_n1.top,
+               max(low_n1.x, high_n1.x) + upper(rule("Cnt_a")), high_n1.bottom)
+
+    # MN5: gate from RST, drain up to MP3's source
+    mn5 = feedback.gates[0]
+    mn5_vdd = feedback.items[-1]
+    mn5_x = min(mn5.centre, mn5_vdd.x - half_contact - rule("M1_b") - upper(rule("Cnt_a")))
+    if mn5_x + upper(pad) < mn5.left + rule("Gat_a"):
+        raise LayoutError("MN5's gate contact has no room beside its drain", key="feedback_n.l")
+    gate_to_row(canvas, mn5, feedback, feedback_contact_y)
+    poly_contact(canvas, mn5_x, feedback_contact_y, horizontal=False)
+    wire(canvas, "Metal1", drain_x, feedback_contact_y, mn5_x, feedback_contact_y)
+    canvas.box("Metal1", mn5_vdd.x - half_contact, mn5_vdd.top, mn5_vdd.x + upper(rule("Cnt_a")), mp3_y)
 
     # VDD: MP3's source to the n-tap, then on Metal4 to the comparator's n-tap column
     source_x = mp3.items[-1].x
@@ -199,17 +235,16 @@ def layout(canvas, description, pitch):
     rst_x = drain_x
     if bar_x != rst_x:
         raise LayoutError("the reset pair's gate contact is not below the inverter's drains", key="reset.l")
-    for y in (mn3_y, pair_contact_y, rst_contact_y):
+    for y in (stack_y, pair_contact_y, rst_contact_y):
         via(canvas, "Metal1", rst_x, y, horizontal=False)
     wire(canvas, "Metal1", rst_gate_x, rst_contact_y, rst_x, rst_contact_y)
-    wire(canvas, "Metal2", rst_x, rst_contact_y, rst_x, mn3_y)
+    wire(canvas, "Metal2", rst_x, rst_contact_y, rst_x, stack_y)
 
-    # REL: the comparator's output on Metal3 up to the inverter's gate
+    # REL: the comparator's output on Metal3 up to X3's gate contact
     out_metal, out_x, out_y = pins["OUT"]
-    via_stack(canvas, "Metal1", "Metal3", REL_VIA_X, gate_contact_y)
-    wire(canvas, "Metal1", gate.centre, gate_contact_y, REL_VIA_X, gate_contact_y)
+    via_stack(canvas, "Metal1", "Metal3", rel_x, gate_contact_y)
     wire(canvas, "Metal3", out_x, out_y, out_x, gate_contact_y)
-    wire(canvas, "Metal3", out_x, gate_contact_y, REL_VIA_X, gate_contact_y)
+    wire(canvas, "Metal3", out_x, gate_contact_y, rel_x, gate_contact_y)
 
     # ROW and COL
     row_gate_x = m3.centre - max(0, half(pad) - half(m3.length))
@@ -231,8 +266,8 @@ def layout(canvas, description, pitch):
     vss_output = output.items[-1]
     ptap = comparator_ptap(sub)
     wire(canvas, "Metal1", vss_output.x, output_y, ptap[0], output_y)
-    wire(canvas, "Metal1", VSS_X, output_y, VSS_X, mn3_y)
-    wire(canvas, "Metal1", mn3.items[-1].x, mn3_y, VSS_X, mn3_y)
+    wire(canvas, "Metal1", VSS_X, output_y, VSS_X, stack_y)
+    wire(canvas, "Metal1", stack.items[-1].x, stack_y, VSS_X, stack_y)
     wire(canvas, "Metal1", ptap[0], ptap[1], ptap[0], output_y)
     canvas.pin("VSS", "Metal1", VSS_X, VSS_PIN_Y)
 
