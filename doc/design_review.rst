@@ -29,9 +29,9 @@ Findings of the first review
        0.262 pA out of it (``pd_leak_discharge``) over the five corners, with the spread as the
        stretch row ``pd_leak_spread`` (0.046 pA to 0.445 pA). ``f_20pa_mismatch_standin`` holds
        3.01 % to 3.45 % (report on the pixel schematic), and ``pixel_sweep_standin`` 46.0 dB
-       to 60.0 dB. On the extracted pixel (``signoff run`` at commit f1a9855) ``pd_leak`` gives
-       at most 0.162 pA into PD and 0.185 pA out of it, ``f_20pa_mismatch_standin`` 4.27 % to
-       4.51 % and ``linear_range_standin`` 54.0 dB to 60.0 dB (report "Pixel layout").
+       to 60.0 dB. On the extracted pixel (``signoff run`` at commit 74f3486) ``pd_leak`` gives
+       at most 0.162 pA into PD and 0.185 pA out of it, ``f_20pa_mismatch_standin`` 3.22 % to
+       3.30 % and ``linear_range_standin`` 54.0 dB to 60.0 dB (report "Pixel layout").
    * - 2
      - Threshold shift over corners against the f_20pa window and the reset latch
      - high
@@ -43,8 +43,8 @@ Findings of the first review
        row ``reset_margin``), and ``f_20pa_standin`` runs at 3.78 kHz to 4.27 kHz. ``f_20pa``
        on the PDK's card is defeated by the card (finding 14). At sf and fs at -20 C and 85 C
        V- lies 0.039 V to 0.056 V below VTH and f at 20 pA is 3.83 kHz to 4.20 kHz (report "PFM
-       pixel at the crossings"). On the extracted pixel ``f_20pa_standin`` runs at 3.83 kHz to
-       4.31 kHz with D1 of 3.60 um (report "Pixel layout"); the crossings were not run on it.
+       pixel at the crossings"). On the extracted pixel ``f_20pa_standin`` runs at 3.85 kHz to
+       4.36 kHz with D1 of 3.60 um (report "Pixel layout"); the crossings were not run on it.
    * - 3
      - Prediction without leakage or the real reset level
      - medium
@@ -85,8 +85,8 @@ Findings of the first review
        row. The fault ``double_pd_area`` (``tests/faults/double_pd_area.patch``) grows D1 to
        5.09 um (from 3.60 um) in both the description and the schematic, and the same patch makes the sweep's
        case ``pfm_pixel_double_pd``, which must pass DRC and LVS. On the extracted pixel the
-       fault gives 2.16 kHz to 2.42 kHz at the five corners and is caught by
-       ``f_20pa_standin`` (``signoff run`` at commit f1a9855). An earlier run on the schematic
+       fault gives 2.16 kHz to 2.44 kHz at the five corners and is caught by
+       ``f_20pa_standin`` (``signoff run`` at commit 74f3486). An earlier run on the schematic
        gave no figure at ss_hot, because the bench's window then held only four resets, so the
        window was lengthened to 16 predicted periods.
    * - 7
@@ -215,8 +215,8 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        stand-in runner. On the pixel schematic ``f_20pa_standin`` and
        ``f_20pa_mismatch_standin`` hold, while ``f_20pa`` misses at every corner on the PDK's
        card (6.03 kHz to 48.70 kHz). ``linear_range_standin`` holds 46.0 dB to 60.0 dB. The
-       extracted pixel behaves alike: ``f_20pa`` gives 5.99 kHz to 49.10 kHz on the PDK's card
-       and ``f_20pa_standin`` 3.83 kHz to 4.31 kHz (``signoff run`` at commit f1a9855).
+       extracted pixel behaves alike: ``f_20pa`` gives 6.03 kHz to 49.58 kHz on the PDK's card
+       and ``f_20pa_standin`` 3.85 kHz to 4.36 kHz (``signoff run`` at commit 74f3486).
    * - 15
      - GMIN and the tolerances swamp pA figures
      - high
@@ -243,7 +243,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        included, and finds 38.38 um2 of the frame left for routing with the schematic's sizes
        (report "Floorplan of the PFM pixel"). The comparator's layout, ties and well band
        included, is 9.60 um x 4.20 um (``comparator.area_um2`` 40.32 um2 in the sign-off run).
-       ``pixel_area`` on the layout is 92.736 um2 (``signoff run`` at commit f1a9855), the
+       ``pixel_area`` on the layout is 92.736 um2 (``signoff run`` at commit 74f3486), the
        frame of 20 x 23 tracks, which ``tests/test_pixel_layout.py`` compares with the hand
        product 9.60 um x 9.66 um.
    * - 18
@@ -261,7 +261,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        um of the 9.60 um x 9.66 um frame.
      - The schematic benches run on the compact sizes, with the loads at L 1.75 um and a
        low-switching inverter, and ``snopix.floorplan`` fits them in the frame. The pixel layout
-       fits the frame with them (``pixel_area`` 92.736 um2, ``signoff run`` at commit f1a9855),
+       fits the frame with them (``pixel_area`` 92.736 um2, ``signoff run`` at commit 74f3486),
        with MP3 in a second n-well on the upper edge, because the comparator's PMOS row has no
        room for it.
    * - 20
@@ -271,7 +271,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        0.3 pA into PD and at most 0.5 pA out of it.
      - ``pd_leak`` with ``pd_leak_charge`` (at most 0.3 pA) and ``pd_leak_discharge`` (at most
        0.5 pA) on the schematic: 0.183 pA and 0.262 pA at ff_hot. On the extracted pixel
-       (``signoff run`` at commit f1a9855): 0.162 pA and 0.185 pA at ff_hot.
+       (``signoff run`` at commit 74f3486): 0.162 pA and 0.185 pA at ff_hot.
    * - 21
      - ``array_count`` still does not fit CI
      - high
@@ -288,7 +288,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        In the comparator's layout only the n-well, the VDD rail and the outline lie within
        0.09 um of that edge (``tests/test_comparator_layout.py``), and the PMOS gate contacts
        sit 0.27 um above it. The mirrored pixel tile ``pfm_pixel_2x2`` passes DRC on the full
-       deck (``signoff run`` at commit f1a9855), with the rows meeting at their upper edges.
+       deck (``signoff run`` at commit 74f3486), with the rows meeting at their upper edges.
    * - 23
      - The keep-out covered the whole diode, so its cathode could not be contacted
      - medium
@@ -334,8 +334,10 @@ numbered apart from the review findings.
        regenerating and M1 lifted PD past V+ before REL was low. The inverter now switches well
        below VDD/2 (MP3 0.15 um, MN3 0.90 um), and the same samples run at 4.0 kHz to 4.5 kHz.
      - ``tests/test_reset_race.py`` (sample 51 on both inverters), and 200 samples at each corner
-       by ``benches/study/mismatch_samples.py`` with none outside 3.0 kHz to 5.0 kHz.
-     - fixed on the schematic
+       by ``benches/study/mismatch_samples.py`` with none outside 3.0 kHz to 5.0 kHz. On the
+       extracted pixel the same race came back in one sample of 200 at ff_cold, and X3 is now a
+       half Schmitt trigger (case P5 of the pixel layout).
+     - fixed
    * - P2
      - ``Timestep too small`` on D1 in about one mismatch sample in a thousand
      - Sample 150 at ss_cold (with the reset counter) and sample 85 at ss_cold (with a fixed
@@ -405,15 +407,17 @@ Cases found on the pixel layout
        layout".
      - fixed
    * - P2
-     - The mismatch rows hold with little margin
-     - sigma/mean of f at 20 pA is 4.27 % to 4.51 % on the derived card and 4.54 % to 4.71 % on
-       the PDK's card against 5 %, while the schematic gave 3.0 % to 3.6 %. No sample is an
-       outlier. Over 200 samples at tt the extracted pixel gives 3.71 % and the schematic with
-       the same D1 3.83 %, so the sign-off's 40 seeds sit at the top of the scatter. A larger
-       pair or a wider swing would add margin, and neither fits the frame as drawn.
+     - The mismatch rows held with little margin
+     - With the plain inverter, sigma/mean of f at 20 pA was 4.27 % to 4.51 % on the derived card
+       and 4.54 % to 4.71 % on the PDK's card against 5 % (``signoff run`` at commit f1a9855),
+       while the schematic gave 3.0 % to 3.6 %. Over 200 samples at tt that pixel gave 3.71 % and
+       the schematic with the same D1 3.83 %, so the sign-off's 40 seeds sat at the top of the
+       scatter. With X3 as a half Schmitt trigger the rows give 3.2 % to 3.5 %, and 200 samples
+       at each corner 3.37 % to 3.53 %. A larger pair or a wider swing would add more margin, and
+       neither fits the frame as drawn.
      - ``f_20pa_mismatch`` and ``f_20pa_mismatch_standin`` in ``signoff run`` at commit
-       f1a9855, ``benches/study/mismatch_samples.py --netlist`` (report "Pixel layout").
-     - met with a thin margin
+       74f3486, ``benches/study/mismatch_samples.py --netlist`` (report "Pixel layout").
+     - met
    * - P3
      - MP3 has no room in the comparator's n-well band
      - The comparator's PMOS row fills the frame's width, so MP3 sits in a second n-well on the
@@ -427,3 +431,14 @@ Cases found on the pixel layout
        without looking at SalBlock (read in the rule deck, not run).
      - ``brief:photodiode_salblock`` in ``signoff/pending``.
      - not built
+   * - P5
+     - A reset stops short when REL stalls as the latch releases
+     - With X3 as a plain inverter (MN3 0.90 um), sample 57 of 200 at ff_cold on the extracted
+       pixel ran at 6.16 kHz: REL fell to only 0.50 V before M1 had lifted PD past V+, RST reached
+       0.91 V, and PD was reset to 0.49 V. A narrower MN3 brought back sample 51's race at
+       ff_hot. X3 becomes a half Schmitt trigger (MP3, the stack MN3 and MN4, and MN5 from RST to
+       the stack's midpoint), so RST goes to VDD once it starts to rise.
+     - ``tests/test_reset_race.py`` (sample 51 on the schematic, with the new X3 and the study's
+       inverter), 200 samples at each corner on the extracted pixel with every rate within
+       3.53 kHz to 4.82 kHz (report "Pixel layout").
+     - fixed; one sample of 1000 stopped with ``Timestep too small`` (schematic case P2)

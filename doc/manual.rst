@@ -246,12 +246,19 @@ series, M1A and M1B, whose gates are driven by RST. The comparator X1 compares P
 external threshold VTH. Its PMOS pair sits in the VDD n-well and is fed from a 200 nA tail, its
 NMOS diode loads carry cross-coupled devices of three times their width, and its output NMOS MO
 pulls REL low as soon as the latch flips. The starved PMOS MS (about 17 nA from VBP) pulls REL
-back up slowly once PD has passed V+, which sets the reset time. The inverter MP3, MN3 turns REL
-into RST, and M2 with the row select M3 pulls the open-drain column line low during each reset.
-The inverter switches well below VDD/2, so RST rises only once the latch has flipped and MO
-pulls REL most of the way down. With an inverter of the usual ratio, REL began to fall while the
-latch was still regenerating at ff and 85 C, M1 lifted PD past V+ before REL was low, and the
-reset stopped short (at 0.39 V in one mismatch sample in 50, which then ran at 14 kHz).
+back up slowly once PD has passed V+, which sets the reset time. X3 turns REL into RST, and M2
+with the row select M3 pulls the open-drain column line low during each reset. X3 is a half
+Schmitt trigger: MP3 pulls RST up, the stack MN3 and MN4 pulls it down, and MN5, gated by RST,
+lifts the node N1 between MN3 and MN4 towards VDD. Once RST starts to rise, MN5 weakens the
+stack, so RST goes to VDD in one step, and it falls again only when REL has risen well past the
+point where it started.
+
+A plain inverter turned REL into a partial RST in some mismatch samples. The latch releases as
+soon as M1 has lifted PD past V+, which stops REL wherever it is, and an RST that had reached
+only 0.9 V then let M1 charge PD no further than about 0.49 V. With the compact study's inverter
+(MP3 0.30 um, MN3 0.15 um) this happened in one sample in 50 at ff and 85 C (PD reset to 0.39 V,
+14 kHz), and with an inverter switching well below VDD/2 (MN3 0.90 um) in one sample in 200 at
+ff and -20 C on the extracted pixel (0.49 V, 6.16 kHz). With X3 the same samples reset PD to VR.
 
 The bias cell ``pfm_bias`` takes IREF out of VBP through a diode-connected PMOS and mirrors it
 into a diode-connected NMOS for VBN. A MOS capacitor decouples each bias line to the supply that
@@ -329,10 +336,10 @@ its gates are referred to, MCP from VBP to VDD and MCN from VBN to VSS.
      - 0.15 x 0.13 each
      - reset pair, VR to MID to PD
    * - pfm_pixel
-     - MP3, MN3
-     - pmos, nmos
-     - 0.15 x 0.13, 0.90 x 0.13
-     - inverter, REL to RST, switching well below VDD/2
+     - MP3, MN3 and MN4, MN5
+     - pmos, nmos, nmos
+     - 0.15 x 0.13, 0.30 x 0.13 each, 0.15 x 0.13
+     - X3, REL to RST: pull-up, pull-down stack, feedback from RST to N1
    * - pfm_pixel
      - M2, M3
      - nmos
@@ -516,8 +523,9 @@ of Act.b from both edges, with its contacts in one column along its left edge. A
 grows to the left and downwards from that corner, so the doubled D1 of 5.09 um (the
 ``double_pd_area`` fault) fits the same frame. The upper left holds, from the comparator up, the
 output pair M3 and M2 on one strip (COL, M3, M2, VSS), the reset pair M1A and M1B on one strip
-(VR, M1A, M1B, PD) and the inverter, whose MN3 and MP3 share one vertical poly gate contacted
-below MN3.
+(VR, M1A, M1B, PD), X3's stack on one strip (RST, MN4, N1, MN3, VSS) with MN5 above it (N1, MN5,
+VDD), and MP3. MP3's gate runs down into MN4's as one poly line, and a poly bar below the stack
+joins MN4 and MN3, where REL arrives on Metal3.
 
 The comparator's PMOS row has no room for MP3, so MP3 sits in a second n-well on the upper edge
 with its own n-tap. The array mirrors alternate rows, so that two pixels share each n-well at

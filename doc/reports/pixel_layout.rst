@@ -3,13 +3,13 @@ Pixel layout
 
 The PFM pixel is drawn from ``cells/pfm_pixel.yaml`` in the frame of 20 x 23 routing tracks,
 9.60 um x 9.66 um, with the comparator cell along its lower edge, D1 in the upper right corner
-under the Metal5 shield and the inverter, the reset pair and the output pair in the upper left.
-The manual's section "Pixel layout" describes the arrangement and the pins. This report gives the
-figures of the extracted pixel, how D1 was re-sized for the wiring, and what the layout does not
-yet do.
+under the Metal5 shield and X3, the reset pair and the output pair in the upper left. The
+manual's section "Pixel layout" describes the arrangement and the pins. This report gives the
+figures of the extracted pixel, how D1 was re-sized for the wiring, why X3 became a half Schmitt
+trigger, and what the layout does not yet do.
 
-Unless a figure names another run, it comes from ``signoff run signoff/pfm.toml -j 6`` on the tree
-of commit f1a9855, verdict ``SIGNOFF OPEN``, with every failure on ``signoff/pending``. Every
+Unless a figure names another run, it comes from ``signoff run signoff/pfm.toml -j 5`` on the tree
+of commit 74f3486, verdict ``SIGNOFF OPEN``, with every failure on ``signoff/pending``. Every
 pixel row in that run is judged on the extracted pixel (parasitics ``"c"``) with the extracted
 bias cell.
 
@@ -27,7 +27,7 @@ DRC and LVS with its tile.
 Wiring on PD
 ------------
 
-``signoff extract`` on the pixel gives 2.91 fF of wiring on PD: 1.70 fF to VSS, most of it to
+``signoff extract`` on the pixel (commit 74f3486) gives 2.91 fF of wiring on PD: 1.70 fF to VSS, most of it to
 the shield over the Metal4 and Metal2 runs of PD, 0.60 fF to VDD, 0.23 fF to the comparator's
 node A, which the Metal4 run from the comparator's input crosses, and under 0.1 fF to each of REL,
 RST, node B and the tail. Against the schematic's C_PD of about 16 fF this lowered f at 20 pA by
@@ -36,7 +36,7 @@ about a sixth.
 D1 was therefore shrunk until the extracted pixel gave 4.0 kHz at tt.
 ``benches/study/d1_side.sh`` builds and extracts the pixel with another side of D1, in both the
 description and the schematic, and runs the stand-in rate bench of the sign-off run on it. On the
-extracted pixel of commit f1a9855 it gives:
+extracted pixel of commit f1a9855, which still had a plain inverter for X3, it gives:
 
 .. list-table::
    :header-rows: 1
@@ -75,39 +75,39 @@ Rows on the extracted pixel
      - ff_hot
      - Limit
    * - ``f_20pa_standin`` (kHz)
-     - 4.012
-     - 4.150
-     - 3.828
-     - 4.200
-     - 4.312
+     - 4.042
+     - 4.174
+     - 3.852
+     - 4.237
+     - 4.361
      - 3.0 to 5.0
    * - ``f_20pa_mismatch_standin`` (sigma/mean, 40 samples)
-     - 0.0435
-     - 0.0446
-     - 0.0427
-     - 0.0451
-     - 0.0429
+     - 0.0323
+     - 0.0329
+     - 0.0330
+     - 0.0323
+     - 0.0322
      - at most 0.05
    * - ``f_20pa`` on the PDK's card (kHz)
-     - 13.61
-     - 5.994
-     - 43.05
-     - 6.069
-     - 49.10
+     - 13.70
+     - 6.026
+     - 43.23
+     - 6.120
+     - 49.58
      - 3.0 to 5.0, open as a ``tool:`` row
    * - ``f_20pa_mismatch`` on the PDK's card (sigma/mean)
-     - 0.0471
-     - 0.0465
-     - 0.0460
-     - 0.0469
-     - 0.0454
+     - 0.0348
+     - 0.0343
+     - 0.0352
+     - 0.0336
+     - 0.0336
      - at most 0.05
    * - ``supply_50pa`` (uA)
-     - 0.3588
-     - 0.3410
-     - 0.3752
-     - 0.3481
-     - 0.4458
+     - 0.3612
+     - 0.3442
+     - 0.3819
+     - 0.3493
+     - 0.4413
      - at most 1.0
    * - ``linear_range_standin`` (dB)
      - 60.0
@@ -153,25 +153,42 @@ Rows on the extracted pixel
      - no limit
 
 ``linear_range_low_supply_standin`` gives no figure at ss_cold, as on the schematic, so that stretch
-row is not measured. The faults ``double_pd_area`` (2.16 kHz to 2.42 kHz at the five corners,
+row is not measured. The faults ``double_pd_area`` (2.16 kHz to 2.44 kHz at the five corners,
 caught by ``f_20pa_standin``), ``reset_drain_open`` (caught by LVS, the VR port lacking M1A's
 drain), ``pixel_no_shield_aperture`` and ``pixel_no_fill_block`` (both caught by
 ``snopix check`` on ``pfm_pixel.gds``) are caught in the same run.
 
+X3 and the reset race
+---------------------
+
+With X3 as a plain inverter (MP3 0.15 um, MN3 0.90 um), 200 mismatch samples at each corner on
+the extracted pixel of commit f1a9855 (``benches/study/mismatch_samples.py --netlist`` with the
+run's extracted pixel and bias cell) held every rate within 3.0 kHz to 5.0 kHz except sample 57
+at ff_cold, which ran at 6.16 kHz. Its waveforms show REL falling to only 0.50 V before the latch
+released, because M1 had already lifted PD past V+, so RST reached 0.91 V and M1 could charge PD
+only to 0.49 V. The second block of 40 samples at ff_cold gave 8.26 % for sigma/mean, so the row
+passed only through the sign-off's choice of seeds. A narrower MN3 (0.30 um) brought that sample
+to 4.50 kHz but brought back the race of the schematic's sample 51 at ff_hot (6.29 kHz with MN3 0.45 um and
+10.6 kHz with MN3 0.30 um), which the wide MN3 had been chosen to stop.
+
+X3 is therefore a half Schmitt trigger, MP3 with the stack MN3 and MN4 and the feedback MN5 from
+RST to the stack's midpoint. Once RST begins to rise it goes to VDD, whatever REL does next, and
+it falls only after MS has pulled REL well up. With X3 patched into the same netlists, so that
+every other device keeps its draws, sample 57 at ff_cold resets PD to 0.600 V and runs at
+4.29 kHz, and sample 51 at ff_hot on the schematic at 4.54 kHz. On the extracted
+pixel of commit 74f3486, 200 samples at each corner give sigma/mean of 3.37 % (tt), 3.43 %
+(ss_cold), 3.40 % (ss_hot), 3.43 % (ff_cold) and 3.53 % (ff_hot), with every rate within 3.53 kHz
+to 4.82 kHz. One sample of the 1000 (183 at ss_cold) stopped with ``Timestep too small`` on D1,
+the simulator failure that the design review lists as case P2 of the pixel schematic.
+
 Weaknesses
 ----------
 
-The mismatch rows hold with little margin. sigma/mean of f is 4.27 % to 4.51 % on the derived
-card and 4.54 % to 4.71 % on the PDK's card, against 5 %, while the schematic gave 3.0 % to 3.6 %.
-The samples hold no outlier (at tt on the derived card the 40 rates run from 3.656 kHz to
-4.476 kHz). Over 200 samples at tt on the derived card (``benches/study/mismatch_samples.py
---corners tt --netlist`` with the extracted pixel and bias cell of the run), sigma/mean is 3.71 %
-on the extracted pixel and 3.83 % on the schematic with the same D1, and the five blocks of 40
-samples give 4.35 %, 3.60 %, 3.34 %, 3.28 % and 3.88 % on the extracted pixel. The first block
-holds the seeds of the sign-off, so its 4.35 % lies at the top of the scatter of a 40-sample
-estimate, and the layout itself does not widen the spread. A 40-sample row that holds 3.7 % on
-average still comes within 15 % of its limit, and only a larger pair or a wider swing would add
-margin; the comparator's PMOS row has no room for a larger pair in this frame.
+The mismatch rows now hold 3.2 % to 3.5 % against 5 %. A sigma taken from 40 samples scatters
+by about 11 %, and the five blocks of 40 samples at tt on the derived card give 3.23 %, 3.31 %,
+3.65 %, 2.55 % and 3.92 %, so the worst block still keeps a fifth of the limit in hand. Only a
+larger pair or a wider swing would add more margin, and the comparator's PMOS row has no room
+for a larger pair in this frame.
 
 MP3 sits in a second n-well on the upper edge with its own n-tap, so the pixel has two n-taps and
 not one. The comparator's PMOS row fills the width of the frame and has no room for MP3. In the
