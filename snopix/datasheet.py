@@ -91,8 +91,8 @@ LIMITATIONS = {
         "Rows without the suffix ``_standin`` are simulated on the PDK's dantenna card, which ngspice 45 "
         "evaluates with an area-independent dark current of tens to hundreds of pA, so ``f_20pa`` and "
         "``linear_range`` miss there and stay open as ``tool:`` rows. The ``_standin`` rows run the same "
-        "benches on the card without its breakdown branch. The mismatch rows hold with little margin "
-        "against 5 % (report \"Pixel layout\"). Rows of the comparator alone are in its own datasheet."
+        "benches on the card without its breakdown branch. Rows of the comparator alone are in its "
+        "own datasheet."
     ),
     "schmitt": (
         "With the source follower of the planned pixel in front, v_low lies below the lowest level "
