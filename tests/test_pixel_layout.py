@@ -182,16 +182,7 @@ def test_doubled_diode_builds_in_the_same_frame(tmp_path):
     ({"feedback_n": {"w": 0.15, "l": 0.13, "fingers": 2}}, "feedback_n.fingers", "the pixel draws feedback_n with one finger"),
     ({"pitch": [9.12, 9.66]}, "pitch", "the pitch width is 0.48 um short of the comparator"),
     ({"pitch": [10.08, 9.66]}, "comparator", "the comparator is 9.6 um wide, not the pixel's 10.08 um"),
-])
-def test_refused_descriptions_name_key_and_reason(tmp_path, changes, key, reason):
-    path = describe_variant(tmp_path, **changes)
-    with pytest.raises(DescriptionError) as error:
-        build_file(path, tmp_path / "out")
-    assert error.value.key == key
-    assert reason in error.value.reason
-
-
-@pytest.mark.parametrize("changes, key, reason", [
+    # refused when the description is read
     ({"keep_out": -0.1}, "keep_out", "-0.1 um is not a margin"),
     ({"keep_out": 0.502}, "keep_out", "0.502 um is not on the 5 nm grid"),
     ({"comparator": "cells/comparator.sch"}, "comparator", "must name a comparator description (.yaml)"),
@@ -199,7 +190,7 @@ def test_refused_descriptions_name_key_and_reason(tmp_path, changes, key, reason
     ({"inverter_n": {"w": 0.145, "l": 0.13}}, "inverter_n.w", "0.145 um is below the kit minimum of 0.15 um"),
     ({"diode": {"w": 0.475, "l": 3.60}}, "diode", "0.475 um is below the kit minimum of 0.48 um"),
 ])
-def test_refused_on_load(tmp_path, changes, key, reason):
+def test_refused_descriptions_name_key_and_reason(tmp_path, changes, key, reason):
     path = describe_variant(tmp_path, **changes)
     with pytest.raises(DescriptionError) as error:
         build_file(path, tmp_path / "out")
