@@ -684,8 +684,11 @@ for them, and 40 mismatch samples at each corner for the rate benches.
      - 459, against 15 min in the plan
 
 The whole of ``.ci/run`` on a clean clone of commit 0400f6d with an empty HOME, pinned to two
-cores (``taskset -c 0,1``), took 11.0 min (pytest 63 s). The array's ``array_count`` is not built
-yet and must fit the remaining 49 min.
+cores (``taskset -c 0,1``), took 11.0 min (pytest 63 s). With the pixel and the bias cell laid out
+and every pixel bench on the extracted pixel, the same run on commit d7870be took 12.7 min
+(761 s). The times above were taken on the schematic; the benches were not timed one by one on
+the extracted pixel. The array's ``array_count`` is not built yet and must fit the remaining
+47 min.
 
 Layout checks
 -------------
