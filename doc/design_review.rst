@@ -44,7 +44,9 @@ Findings of the first review
        on the PDK's card is defeated by the card (finding 14). At sf and fs at -20 C and 85 C
        V- lies 0.039 V to 0.056 V below VTH and f at 20 pA is 3.83 kHz to 4.20 kHz (report "PFM
        pixel at the crossings"). On the extracted pixel ``f_20pa_standin`` runs at 3.85 kHz to
-       4.36 kHz with D1 of 3.60 um (report "Pixel layout"); the crossings were not run on it.
+       4.36 kHz with D1 of 3.60 um, and at the crossings f at 20 pA is 3.91 kHz to 4.22 kHz at sf
+       and fs and 3.60 kHz to 4.75 kHz at 1.08 V and 1.32 V (report "Pixel layout"); the
+       comparator's own crossings were not rerun.
    * - 3
      - Prediction without leakage or the real reset level
      - medium

@@ -54,12 +54,21 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--benches", nargs="+", default=list(POSTS))
+    parser.add_argument("--netlist", type=Path,
+                        help="pfm_pixel and pfm_bias from another netlist, such as the cells.spice of a sign-off "
+                             "run, for the pixel benches")
     arguments = parser.parse_args()
 
     netlist = ROOT / "build" / "study" / "crossings" / "cells.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text("".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text()
-                               for cell in ("pfm_pixel", "pfm_bias")))
+    if arguments.netlist:
+        if "comparator_dc" in arguments.benches:
+            sys.exit("crossings: comparator_dc needs the comparator's own subcircuit, so --netlist takes "
+                     "only the pixel benches")
+        netlist.write_text(arguments.netlist.read_text())
+    else:
+        netlist.write_text("".join((ROOT / "build" / "spice" / f"{cell}.spice").read_text()
+                                   for cell in ("pfm_pixel", "pfm_bias")))
     jobs = [job for job in PLAN if job[0] in arguments.benches]
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(lambda job: run(job, netlist), jobs))

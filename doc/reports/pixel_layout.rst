@@ -181,6 +181,16 @@ pixel of commit 74f3486, 200 samples at each corner give sigma/mean of 3.37 % (t
 to 4.82 kHz. One sample of the 1000 (183 at ss_cold) stopped with ``Timestep too small`` on D1,
 the simulator failure that the design review lists as case P2 of the pixel schematic.
 
+Crossings
+---------
+
+``benches/study/crossings.py --benches pixel_rate pixel_sweep --netlist`` with the extracted pixel
+of commit 74f3486 and the run's extracted bias cell, on the derived card, gives f at 20 pA of
+4.187 kHz and 3.911 kHz at sf (-20 C and 85 C), 4.216 kHz and 4.149 kHz at fs, and 4.370 kHz,
+4.152 kHz and 4.749 kHz at 1.08 V against 3.763 kHz, 3.596 kHz and 4.034 kHz at 1.32 V (tt at
+27 C, ss and ff at 85 C). The linear range is 60.0 dB at tt and ss at both supplies, and 46.0 dB
+and 54.0 dB at ff and 85 C at 1.08 V and 1.32 V. The comparator's own crossings were not rerun.
+
 Weaknesses
 ----------
 
