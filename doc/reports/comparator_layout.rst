@@ -93,7 +93,7 @@ Over 1000 samples the extracted comparator is 5.7 % below the schematic, against
 of about 2.2 % for each figure. The PDK's mismatch scales the threshold and mobility terms with
 the total gate area, so splitting the loads into fingers does not change the spread. The
 remaining few percent between the split schematic and the extracted netlist were not traced
-further. The rate's mismatch rows are judged on the pixel, whose layout is not built yet.
+further. The rate's mismatch rows are judged on the extracted pixel (report "Pixel layout").
 
 Limitations
 -----------
