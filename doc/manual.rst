@@ -529,9 +529,8 @@ joins MN4 and MN3, where REL arrives on Metal3.
 
 The comparator's PMOS row has no room for MP3, so MP3 sits in a second n-well on the upper edge
 with its own n-tap. The array mirrors alternate rows, so that two pixels share each n-well at
-either edge. VDD runs on a Metal1 rail along the lower edge and on a Metal4 rail along the upper
-edge, both from side to side, so that neighbours and mirrored rows share them, and Metal4 joins
-the comparator's n-tap column to the upper rail along the right edge and MP3's n-tap to it. REL runs from the comparator's output on
+either edge. VDD runs from the comparator's n-tap column to MP3's n-tap on Metal4, along the
+right edge and across the top above the keep-out. REL runs from the comparator's output on
 Metal3 up to the inverter's gate, RST on Metal2 from the inverter's drains down to the gate
 contacts of the reset pair and M2, and PD on Metal2 from M1B to D1's contact column and on
 Metal4 from the comparator's input, below the keep-out. The comparator's p-tap ties VSS, with
@@ -567,14 +566,13 @@ to VSS through the shield and to VDD, which brought f at 20 pA down to 3.30 kHz 
      - (0.48, 4.62), on M3's drain
    * - VDD
      - Metal1
-     - (9.12, 0.42), the comparator's n-tap column; the rails along the lower edge (Metal1) and
-       the upper edge (Metal4) carry it to the neighbours
+     - (9.12, 0.42), the comparator's n-tap column, and the rail along the lower edge
    * - VSS
      - Metal1
      - (2.40, 6.30), on the VSS tree; the shield carries VSS to every neighbour
 
 The tile ``pfm_pixel_2x2`` mirrors its upper row, so the two rows meet at their upper edges and
-share MP3's well and the Metal4 VDD rail, and the Metal1 VDD rails lie on the tile's outer edges. The generator refuses a D1
+share MP3's well, and the VDD rails lie on the tile's outer edges. The generator refuses a D1
 that comes within Act.b, Gat.d or pSD.d of another device or whose keep-out reaches its contact
 column, and checks after drawing that no routing metal of the pixel or the comparator lies in
 the keep-out.

@@ -124,16 +124,6 @@ def test_tile_mirrors_the_upper_row(built):
     assert not (wells & middle).is_empty()
 
 
-def test_vdd_rails_on_both_edges_reach_the_sides(built):
-    _, result = built
-    for metal, y in (("Metal1", 0), ("Metal4", 9659)):
-        edge = kdb.Region(kdb.Box(0, y, 9600, y + 1))
-        assert (edge - region(result, metal)).is_empty(), metal
-    # in the tile the two rows meet at their upper edges in one Metal4 rail
-    middle = kdb.Region(kdb.Box(0, 9660 - 150, 2 * 9600, 9660 + 150))
-    assert (middle - region(result, "Metal4", "pfm_pixel_2x2")).is_empty()
-
-
 def test_layout_check_passes(built):
     folder, _ = built
     for name in ("pfm_pixel", "pfm_pixel_2x2"):

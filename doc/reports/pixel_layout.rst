@@ -204,6 +204,10 @@ MP3 sits in a second n-well on the upper edge with its own n-tap, so the pixel h
 not one. The comparator's PMOS row fills the width of the frame and has no room for MP3. In the
 array the mirrored rows share both wells.
 
+VDD metal runs only along the lower edge and up the right edge to MP3's well. The two rows of the
+tile meet at their upper edges, where their VDD is joined only through the shared n-well, so the
+array must join the VDD rails at its edges.
+
 D1 carries no salicide block (``brief:photodiode_salblock``). The kit's Magic rules, which the
 sign-off's extraction uses, read Recog.diode under SalBlock as a Schottky diode, so a blocked D1
 would not extract as a dantenna. The kit's KLayout LVS rules take a Schottky diode from

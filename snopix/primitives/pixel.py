@@ -215,12 +215,10 @@ def layout(canvas, description, pitch):
     vdd_via_y = 550
     canvas.box("Metal1", *vdd_column)
     via_stack(canvas, "Metal1", "Metal4", vdd_x, vdd_via_y, horizontal=False)
-    # a Metal4 rail along the upper edge, edge to edge, which the mirrored row above and the
-    # neighbours beside share, so that the two rows of a tile meet in metal and not only in the well
-    rail = rule("Mn_a")
-    vdd_line = height - upper(rail)
-    canvas.box("Metal4", 0, height - rail, width, height)
+    vdd_line = height - half(rule("Mn_b")) - upper(rule("Mn_a"))
+    vdd_line = vdd_line // 5 * 5
     wire(canvas, "Metal4", ntap_x, mp3_y, ntap_x, vdd_line)
+    wire(canvas, "Metal4", ntap_x, vdd_line, vdd_x, vdd_line)
     wire(canvas, "Metal4", vdd_x, vdd_via_y, vdd_x, vdd_line)
     canvas.pin("VDD", "Metal1", vdd_x, vdd_y)
 
