@@ -347,7 +347,10 @@ numbered apart from the review findings.
        failed sample voids its mismatch row, so a netlist change can fail a row for no fault of
        the circuit. Resuming a run at every edge of RST failed 2 samples of 400.
      - The benches stop once, at the fifth reset (manual, section PFM pixel). Seeds 1 to 40 pass
-       at every corner on both cards.
+       at every corner on both cards. On the extracted pixel, sample 183 of 200 at ss_cold stopped
+       the same way, and a Metal4 VDD rail along the upper edge (commit 1b36beb) made the nominal
+       stand-in sweep at ss_cold stop at 164 ms, which failed ``linear_range_standin``, so the
+       rail was taken out again (report "Pixel layout").
      - open, named in the pixel report
    * - P3
      - Forty samples leave sigma/mean uncertain by about a point

@@ -206,6 +206,15 @@ array the mirrored rows share both wells.
 
 VDD metal runs only along the lower edge and up the right edge to MP3's well. The two rows of the
 tile meet at their upper edges, where their VDD is joined only through the shared n-well, so the
+array must join the VDD rails at its edges. A Metal4 rail along the upper edge, side to side, was
+drawn at commit 1b36beb and passed DRC, LVS and extraction with the tile, but the sign-off run on
+it stopped the stand-in sweep at ss_cold with ``Timestep too small`` on D1 at 164 ms, which fails
+``linear_range_standin``, so the rail was taken out again. The failure is the simulator's
+(design review case P2 of the pixel schematic) and not the rail's, but with it a change of the
+wiring alone can fail a row.
+
+VDD metal runs only along the lower edge and up the right edge to MP3's well. The two rows of the
+tile meet at their upper edges, where their VDD is joined only through the shared n-well, so the
 array must join the VDD rails at its edges.
 
 D1 carries no salicide block (``brief:photodiode_salblock``). The kit's Magic rules, which the
