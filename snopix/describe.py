@@ -312,6 +312,15 @@ def check_matched(source, kind, data, guard_ring):
     return {"unit": unit}, {"type": device_type, "units": units, "dummies": dummies}
 
 
+def check_schematic(source, data):
+    schematic = data.get("schematic")
+    if schematic is None:
+        raise DescriptionError(source, "schematic", "is missing")
+    if not isinstance(schematic, str) or not schematic.endswith(".sch"):
+        raise DescriptionError(source, "schematic", f"must name an xschem schematic (.sch), not {schematic!r}")
+    return schematic
+
+
 def check_values(source, data):
     """The ratio of a drawn cell (the comparator's cross-coupled fingers for each diode finger,
     the bias cell's mirror) and the schematic that its layout is compared with."""
@@ -321,21 +330,7 @@ def check_values(source, data):
     what = "cross-coupled fingers" if data.get("kind") == "comparator" else "mirror units"
     if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
         raise DescriptionError(source, "ratio", f"must be a whole number of {what}, not {ratio!r}")
-    schematic = data.get("schematic")
-    if schematic is None:
-        raise DescriptionError(source, "schematic", "is missing")
-    if not isinstance(schematic, str) or not schematic.endswith(".sch"):
-        raise DescriptionError(source, "schematic", f"must name an xschem schematic (.sch), not {schematic!r}")
-    return {"ratio": ratio, "schematic": schematic}
-
-
-def check_schematic(source, data):
-    schematic = data.get("schematic")
-    if schematic is None:
-        raise DescriptionError(source, "schematic", "is missing")
-    if not isinstance(schematic, str) or not schematic.endswith(".sch"):
-        raise DescriptionError(source, "schematic", f"must name an xschem schematic (.sch), not {schematic!r}")
-    return schematic
+    return {"ratio": ratio, "schematic": check_schematic(source, data)}
 
 
 def check_pixel_values(source, data):

@@ -279,7 +279,9 @@ def layout(canvas, sizes, pitch):
 
     # the outline, so that the cell spans its pitch
     canvas.box("prBoundary", 0, 0, width, height)
-    return Built(width, height, PORTS)
+    # where the pixel reaches into the cell: the PMOS row, and the p-tap that ties VSS
+    return Built(width, height, PORTS, rows={"pmos_y": p_centre, "pmos_top": p_top,
+                                             "ptap": (ptap_contact, mo_centre)})
 
 
 def grid_column_within(gate):

@@ -1,5 +1,5 @@
 """The PFM pixel: the comparator cell along the lower edge, D1 in the upper right corner under
-the Metal5 shield, and the inverter, the reset pair and the output pair in the upper left.
+the Metal5 shield, and X3, the reset pair and the output pair in the upper left.
 
 The comparator's n-well band runs along the lower edge. MP3 sits in a second well on the upper
 edge, which the mirrored pixel above shares, because the comparator's PMOS row has no room for
@@ -10,10 +10,10 @@ import klayout.db as kdb
 
 from .. import describe, tech
 from ..devices import Diffusion, Gate, Strip, dantenna, draw_strip, gate_to_row, pad_size, place, tap_row
-from ..route import (Canvas, LayoutError, finish, grid_x, grid_y, half, nm, poly_contact, rule, snap_up, upper,
-                     via, via_stack, wire)
+from ..route import (Canvas, LayoutError, finish, grid_x, half, nm, poly_contact, rule, snap_up, upper, via,
+                     via_stack, wire)
 from . import comparator
-from .common import Built, align, nm_size
+from .common import Built, nm_size
 
 PORTS = ["PD", "VR", "VTH", "VBP", "ROW", "COL", "VDD", "VSS"]
 KEEP_OUT_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4"]
@@ -206,14 +206,13 @@ def layout(canvas, description, pitch):
     # VDD: MP3's source to the n-tap, then on Metal4 to the comparator's n-tap column
     source_x = mp3.items[-1].x
     wire(canvas, "Metal1", source_x, mp3_y, ntap_x, mp3_y)
-    cover = half_contact + rule("M1_c1")
     canvas.box("Metal1", ntap_x - half(tap_width) + rule("Cnt_c") - rule("M1_c1"), mp3_y - half_contact - rule("M1_c1"),
                ntap_x + half(tap_width) - rule("Cnt_c") + rule("M1_c1"), mp3_y + half_contact + rule("M1_c1"))
     via_stack(canvas, "Metal1", "Metal4", ntap_x, mp3_y)
     vdd_metal, vdd_x, vdd_y = pins["VDD"]
-    vdd_column = (vdd_x - half_contact, rule("M1_a"), vdd_x + upper(rule("Cnt_a")), 940)
-    vdd_via_y = 550
-    canvas.box("Metal1", *vdd_column)
+    pmos_top = built.rows["pmos_top"]
+    vdd_via_y = half(rule("M1_a") + pmos_top)
+    canvas.box("Metal1", vdd_x - half_contact, rule("M1_a"), vdd_x + upper(rule("Cnt_a")), pmos_top)
     via_stack(canvas, "Metal1", "Metal4", vdd_x, vdd_via_y, horizontal=False)
     vdd_line = height - half(rule("Mn_b")) - upper(rule("Mn_a"))
     vdd_line = vdd_line // 5 * 5
@@ -256,7 +255,6 @@ def layout(canvas, description, pitch):
     col = output.items[0]
     canvas.pin("COL", "Metal1", col.x, COL_PIN_Y)
 
-    # VR
     # VR on Metal2 over M1A's drain, so that the array's VR line meets it from above
     vr = pair.items[0]
     via(canvas, "Metal1", vr.x, pair_y, horizontal=False)
@@ -264,7 +262,7 @@ def layout(canvas, description, pitch):
 
     # VSS: M2's and MN3's sources and the comparator's p-tap on one Metal1 tree
     vss_output = output.items[-1]
-    ptap = comparator_ptap(sub)
+    ptap = built.rows["ptap"]
     wire(canvas, "Metal1", vss_output.x, output_y, ptap[0], output_y)
     wire(canvas, "Metal1", VSS_X, output_y, VSS_X, stack_y)
     wire(canvas, "Metal1", stack.items[-1].x, stack_y, VSS_X, stack_y)
@@ -285,7 +283,7 @@ def layout(canvas, description, pitch):
     pd_pin_x = snap_up(pd.x + half(rule("V1_a")) + rule("Mn_c1") + half(rule("Mn_a")), grid_x())
     canvas.pin("PD", "Metal2", pd_pin_x, pair_y)
     in_metal, in_x, in_y = pins["IN"]
-    in_via_y = 790
+    in_via_y = built.rows["pmos_y"]
     wire(canvas, "Metal1", in_x, in_y, in_x, in_via_y)
     via_stack(canvas, "Metal1", "Metal4", in_x, in_via_y)
     wire(canvas, "Metal4", in_x, in_via_y, in_x, PD_ROUTE_Y)
@@ -311,18 +309,6 @@ def layout(canvas, description, pitch):
     check_diode_room(canvas, activ)
     canvas.box("prBoundary", 0, 0, width, height)
     return Built(width, height, PORTS, rows={"aperture": aperture, "keep_out": keep_out, "diode": activ})
-
-
-def comparator_ptap(sub):
-    """Centre of the comparator's p-tap contacts, found in its drawn cell."""
-    activ = sub.region("Activ")
-    psd = sub.region("pSD")
-    taps = [polygon.bbox() for polygon in (activ & psd).merged().each()
-            if polygon.bbox().height() == pad_size() and polygon.bbox().width() < 1000]
-    if len(taps) != 1:
-        raise LayoutError(f"the comparator holds {len(taps)} p-taps, not one", key="comparator")
-    box = taps[0]
-    return half(box.left + box.right), half(box.bottom + box.top)
 
 
 def check_keep_out(canvas, keep_out):
