@@ -3,7 +3,7 @@ pixel_rate: pulse rate of the pixel at 20 pA
 
 .param photocurrent=20p
 * the run stops at the fifth reset, which a counter on RST marks; its limit of 16 predicted periods of 280 us (16 fF x 0.35 V / 20 pA)
-* admits a rate down to a third of the predicted one, so that a doubled D1 (about 1.8 kHz) still gives a figure,
+* admits a rate down to a third of the predicted one, so that a doubled D1 (2.2 kHz to 2.4 kHz) still gives a figure,
 * and the slowest corner (ss_hot) runs at 264 us
 .csparam limit={16*16f*0.35/photocurrent}
 
