@@ -145,8 +145,17 @@ def main(argv=None):
             print(f"f_{picoamperes(current).replace('.', 'p')}pa_hz = {rate!r}")
 
     if window is None:
-        print(f"linear_fit: no {LEAST_POINTS} consecutive points lie within {TOLERANCE * 100:g} % of a fit "
-              "above its dark-equivalent current; no range_db")
+        unmeasured = sum(rate is None for rate in rates)
+        if unmeasured:
+            # a point without a rate might have closed a window, so the range is unknown
+            print(f"linear_fit: no {LEAST_POINTS} consecutive points with a rate lie within {TOLERANCE * 100:g} % "
+                  f"of a fit above its dark-equivalent current, and {unmeasured} of {len(rates)} points gave no "
+                  "rate; no range_db")
+            return 0
+        print(f"linear_fit: every point gave a rate, and no {LEAST_POINTS} consecutive points lie within "
+              f"{TOLERANCE * 100:g} % of a fit above its dark-equivalent current, so the widest linear window "
+              "is empty")
+        print("range_db = 0.0")
         return 0
     low, high, ratio = window
     print(f"range_db = {20 * math.log10(ratio)!r}")

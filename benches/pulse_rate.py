@@ -61,15 +61,38 @@ def column(columns, name, path):
 
 def rising_edges(time, voltage, level=None):
     """Times at which voltage rises through level, by default half of its swing."""
+    return crossings(time, voltage, level, rising=True)
+
+
+def falling_edges(time, voltage, level=None):
+    return crossings(time, voltage, level, rising=False)
+
+
+def crossings(time, voltage, level, rising):
     low, high = float(voltage.min()), float(voltage.max())
     if high - low < LEAST_SWING_V:
         return []
     above = voltage - ((low + high) / 2 if level is None else level)
+    if not rising:
+        above = -above
     edges = []
     for index in np.flatnonzero((above[:-1] < 0) & (above[1:] >= 0)):
         fraction = -above[index] / (above[index + 1] - above[index])
         edges.append(float(time[index] + fraction * (time[index + 1] - time[index])))
     return edges
+
+
+def reset_widths(rises, falls, stop):
+    """Width of each reset that starts before stop: from its rising edge to the next falling edge."""
+    widths = []
+    for rise in rises:
+        if rise >= stop:
+            break
+        ends = [fall for fall in falls if fall > rise]
+        if not ends:
+            raise InputError(f"RST rises at {rise!r} s and never falls")
+        widths.append(ends[0] - rise)
+    return widths
 
 
 def average(time, current, start, stop):
@@ -102,7 +125,12 @@ def main(argv=None):
             raise InputError(f"{path}: the first and the fifth reset are both at {first!r} s")
 
         if not arguments.supply:
+            # RST of the fifth reset is still high when the run stops
+            reset = column(columns, RESET, path)
+            widths = reset_widths(edges, falling_edges(time, reset), last)
             print(f"f_khz = {(EDGES - 1) / (last - first) / 1e3!r}")
+            print(f"rst_ns = {min(widths) * 1e9!r}")
+            print(f"rst_max_ns = {max(widths) * 1e9!r}")
             return 0
 
         # ngspice counts a source's current into its positive node, so a supply that delivers reads negative

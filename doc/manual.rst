@@ -401,7 +401,9 @@ VTH set from it, an ideal IREF of 100 nA out of VBP and an ideal photocurrent fr
    * - ``pixel_rate``, ``pixel_rate_standin``
      - PDK, derived
      - 20 pA, PD starting at VR, post script ``benches/pulse_rate.py``
-     - ``f_khz``, 4 over the time from the first to the fifth rising edge of RST
+     - ``f_khz``, 4 over the time from the first to the fifth rising edge of RST, and
+       ``rst_ns`` and ``rst_max_ns``, the shortest and longest width of RST at half its swing
+       over the first four resets (the fifth is cut by the stop)
    * - ``pixel_supply``
      - PDK
      - 50 pA, separate sources for the pixel's VDD, VR and the bias cell
@@ -414,7 +416,10 @@ VTH set from it, an ideal IREF of 100 nA out of VBP and an ideal photocurrent fr
        ``benches/linear_fit.py``
      - the rate at each point and ``range_db``, 20 log10(Imax/Imin) of the widest window of at
        least three consecutive points within 10 % of a fit f = a + b Iph on relative error and
-       not below a/b; a tie takes the lower currents
+       not below a/b; a tie takes the lower currents. When every point gives a rate and no
+       window qualifies, the window is empty and ``range_db`` is 0. When no window qualifies and
+       a point gave no rate, no ``range_db`` is printed, because that point might have closed a
+       window
    * - ``pixel_dark``, ``pixel_dark_standin``
      - PDK, derived
      - 0 pA, PD starting at VR, stopped at the second reset or at 2 s, post script

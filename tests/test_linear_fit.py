@@ -110,16 +110,39 @@ def test_point_without_rate_prints_no_rate_and_splits_the_sweep(tmp_path):
     assert printed["range_db"] == pytest.approx(40.0)
 
 
-def test_sweep_without_linear_window_prints_no_range(tmp_path):
+def test_sweep_without_linear_window_gives_zero_range(tmp_path):
     # the dark rate of the PDK's card at 27 C, 56 pA, under the whole sweep
     rates = [199.5 * (current * 1e12 + 56) for current in CURRENTS]
     write_sweep(tmp_path, CURRENTS, rates)
     result = run(tmp_path)
     printed = figures(result)
 
-    assert "range_db" not in printed
-    assert "no range_db" in result.stdout
+    assert printed["range_db"] == 0.0
+    assert "range_low_pa" not in printed and "range_high_pa" not in printed
+    assert "every point gave a rate" in result.stdout and "window is empty" in result.stdout
     assert printed["f_20pa_hz"] == pytest.approx(rates[7])
+
+
+@pytest.mark.parametrize("gap", [0, 5, 9])
+def test_sweep_without_window_and_a_point_without_rate_prints_no_range(tmp_path, gap):
+    rates = [199.5 * (current * 1e12 + 56) for current in CURRENTS]
+    rates[gap] = None
+    write_sweep(tmp_path, CURRENTS, rates)
+    result = run(tmp_path)
+    printed = figures(result)
+
+    assert "range_db" not in printed
+    assert "1 of 10 points gave no rate; no range_db" in result.stdout
+    assert f"f_{PICOAMPERES[gap]:g}".replace(".", "p") + "pa_hz" not in printed
+
+
+@pytest.mark.parametrize("dark_pa, range_db", [(19.999, 20 * math.log10(5)), (20.001, 0.0)])
+def test_zero_range_just_past_the_last_window(tmp_path, dark_pa, range_db):
+    # 20, 50 and 100 pA are the last three points, and a dark-equivalent current just above 20 pA
+    # leaves no window
+    rates = [199.5 * (current * 1e12 + dark_pa) for current in CURRENTS]
+    write_sweep(tmp_path, CURRENTS, rates)
+    assert figures(run(tmp_path))["range_db"] == pytest.approx(range_db, abs=1e-9)
 
 
 # the 10 % limit

@@ -100,6 +100,87 @@ def test_solver_noise_is_no_reset(tmp_path):
     assert result.stdout.startswith("pixel_rate: 0 resets within the window")
 
 
+# reset width
+
+def reset_pulses(edges, widths):
+    # each pulse passes VDD/2 rising at its edge and falling at its edge plus its width
+    times, values = [0.0], [0.0]
+    for edge, width in zip(edges, widths):
+        times += [edge - RAMP, edge, edge + RAMP, edge + width - RAMP, edge + width, edge + width + RAMP]
+        values += [0.0, VDD / 2, VDD, VDD, VDD / 2, 0.0]
+    times.append(edges[-1] + 100e-6)
+    values.append(0.0)
+    return times, values
+
+
+def widths_printed(folder, widths, periods=(250e-6,) * 4):
+    write_data(folder, {"v(xdut.rst)": reset_pulses(edges_from(list(periods)), widths)})
+    result = run(folder, "rst.dat")
+    assert result.returncode == 0, result.stderr
+    found = printed(result.stdout)
+    return found["rst_ns"], found["rst_max_ns"]
+
+
+def test_equal_reset_widths(tmp_path):
+    shortest, longest = widths_printed(tmp_path, [40e-9] * 5)
+    assert shortest == pytest.approx(40.0, rel=1e-9)
+    assert longest == pytest.approx(40.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("widths", [
+    [60e-9, 35e-9, 50e-9, 45e-9, 70e-9],
+    [45e-9, 50e-9, 35e-9, 60e-9, 70e-9],
+])
+def test_unequal_reset_widths_either_order(tmp_path, widths):
+    shortest, longest = widths_printed(tmp_path, widths)
+    assert shortest == pytest.approx(35.0, rel=1e-9)
+    assert longest == pytest.approx(60.0, rel=1e-9)
+
+
+def test_fifth_reset_is_not_measured(tmp_path):
+    # the run stops on the fifth rising edge, so that reset's width is not in the data
+    shortest, longest = widths_printed(tmp_path, [50e-9] * 4 + [10e-9])
+    assert shortest == pytest.approx(50.0, rel=1e-9)
+    assert longest == pytest.approx(50.0, rel=1e-9)
+
+
+def test_reset_width_by_hand(tmp_path):
+    # coarse samples: the first reset rises from 0 V to 1.2 V over 10 ns from 100 us, so it passes
+    # 0.6 V at 100.005 us, and falls from 1.2 V to 0 V over 20 ns from 100.050 us, passing 0.6 V at
+    # 100.060 us; its width is 55 ns, the other resets are 80 ns wide
+    edges = edges_from([250e-6] * 4, first=100e-6)
+    times, values = [0.0, 100e-6, 100.010e-6, 100.050e-6, 100.070e-6], [0.0, 0.0, VDD, VDD, 0.0]
+    later_times, later_values = reset_pulses(edges[1:], [80e-9] * 4)
+    write_data(tmp_path, {"v(xdut.rst)": (times + later_times[1:], values + later_values[1:])})
+    result = run(tmp_path, "rst.dat")
+    assert result.returncode == 0, result.stderr
+    found = printed(result.stdout)
+    assert found["rst_ns"] == pytest.approx(55.0, rel=1e-6)
+    assert found["rst_max_ns"] == pytest.approx(80.0, rel=1e-9)
+
+
+def test_reset_high_at_the_start(tmp_path):
+    # RST falls from its start value before the first counted reset, which keeps its own width
+    edges = edges_from([250e-6] * 4)
+    times, values = reset_pulses(edges, [40e-9] * 5)
+    times, values = [0.0, 1e-6, 1e-6 + RAMP] + times[1:], [VDD, VDD, 0.0] + values[1:]
+    write_data(tmp_path, {"v(xdut.rst)": (times, values)})
+    result = run(tmp_path, "rst.dat")
+    assert result.returncode == 0, result.stderr
+    found = printed(result.stdout)
+    assert found["rst_ns"] == pytest.approx(40.0, rel=1e-9)
+    assert found["f_khz"] == pytest.approx(4.0, rel=1e-9)
+
+
+def test_reset_that_never_falls_is_refused():
+    sys.path.insert(0, str(ROOT / "benches"))
+    from pulse_rate import InputError, reset_widths
+
+    assert reset_widths([1.0, 2.0], [1.5, 2.5], stop=3.0) == pytest.approx([0.5, 0.5])
+    with pytest.raises(InputError, match="never falls"):
+        reset_widths([1.0, 2.0], [1.5], stop=3.0)
+
+
 # bad input
 
 def good_file(folder):

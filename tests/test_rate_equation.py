@@ -31,6 +31,10 @@ print c_pd_ff c_d1_ff
 """
 
 
+WIDTH_MEASURES = "".join(f"meas tran width_{count} trig v(xdut.rst) val=0.6 rise={count} "
+                         f"targ v(xdut.rst) val=0.6 fall={count}\n" for count in range(1, 5))
+
+
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     path = tmp_path_factory.mktemp("pixel") / "cells.spice"
@@ -64,7 +68,11 @@ def tt(tmp_path_factory, netlist):
     deck = CAPACITANCE.replace("MID", f"{middle:.4f}").replace("LENGTH", length).replace("WIDTH", width)
     capacitance = bench(folder / "ac", netlist, deck)
 
-    rate = bench(folder / "rate", netlist, (ROOT / "benches" / "pixel_rate.sp").read_text(),
+    # ngspice's own measure of each reset's width rides on the same run
+    deck = (ROOT / "benches" / "pixel_rate.sp").read_text()
+    assert "set wr_singlescale" in deck
+    deck = deck.replace("set wr_singlescale", WIDTH_MEASURES + "set wr_singlescale")
+    rate = bench(folder / "rate", netlist, deck,
                  post=f"{ROOT / '.venv' / 'bin' / 'python'} {ROOT / 'benches' / 'pulse_rate.py'} rst.dat")
     return levels, reset_level, capacitance, rate
 
@@ -93,3 +101,11 @@ def test_step_halving(tmp_path, netlist, tt):
     halved = bench(tmp_path / "halved", netlist, deck.replace("tran 1u $&limit", "tran 0.5u $&limit"),
                    post=f"{ROOT / '.venv' / 'bin' / 'python'} {ROOT / 'benches' / 'pulse_rate.py'} rst.dat")
     assert halved["f_khz"] == pytest.approx(rate["f_khz"], rel=1e-3)
+
+
+def test_reset_width_against_ngspice_measure(tt):
+    _, _, _, rate = tt
+    widths_ns = [rate[f"width_{count}"] * 1e9 for count in range(1, 5)]
+    assert rate["rst_ns"] == pytest.approx(min(widths_ns), rel=0.01)
+    assert rate["rst_max_ns"] == pytest.approx(max(widths_ns), rel=0.01)
+    assert 5 < rate["rst_ns"] <= rate["rst_max_ns"] < 500
