@@ -92,7 +92,15 @@ LIMITATIONS = {
         "evaluates with an area-independent dark current of tens to hundreds of pA, so ``f_20pa`` and "
         "``linear_range`` miss there and stay open as ``tool:`` rows. The ``_standin`` rows run the same "
         "benches on the card without its breakdown branch. Rows of the comparator alone are in its "
-        "own datasheet."
+        "own datasheet.\n\n"
+        "D1 is silicided over its whole area, as the PDK's dantenna PCell draws it, because a salicide "
+        "block would not be read as a dantenna. The PDK's Magic CIF input rules, which the sign-off's "
+        "extraction uses, derive the layer ``schottkyarea`` from Recog.diode and SalBlock, and the PDK's "
+        "KLayout LVS deck takes SalBlock out of the diode marker (``antenna_d_mk = "
+        "recog_diode.not(antenna_d_exc)``, where ``antenna_d_exc`` holds ``salblock_drw``). In either "
+        "reading only the silicided strip along D1's contacts, about 12 % of its area, would remain a "
+        "dantenna. The silicide keeps part of the light from the junction. The benches drive PD with a "
+        "current source, so no figure here includes that loss."
     ),
     "schmitt": (
         "With the source follower of the planned pixel in front, v_low lies below the lowest level "

@@ -235,14 +235,11 @@ def tap_row(canvas, kind, left, right, bottom):
     return (left, bottom, right, top)
 
 
-def dantenna(canvas, x, y, width, length, contacts="array", salblock=False):
+def dantenna(canvas, x, y, width, length, contacts="array"):
     """The kit's ndiff-to-substrate diode, drawn at (x, y) lower left, with the diode
     recognition layer. Contacts fill the diode ('array') or run along its left edge
     ('edge'), which keeps Metal1 out of the light path. Metal1 keeps M1.c1 around them.
-    With salblock, an edge-contacted diode gets SalBlock over the rest of its Activ.
     Returns the Activ box and the Metal1 box."""
-    if salblock and contacts != "edge":
-        raise ValueError("a salicide block needs the contacts along the diode's edge")
     for value, limit in ((width, "dantenna_minW"), (length, "dantenna_minL")):
         minimum = nm(tech.size(limit))
         if value < minimum:
@@ -271,18 +268,4 @@ def dantenna(canvas, x, y, width, length, contacts="array", salblock=False):
                            x0 + span_x + half_size + metal, y0 + span_y + half_size + metal)
     dov = nm(tech.size("dantenna_dov"))
     canvas.box("Recog.diode", x - dov, y - dov, x + width + dov, y + length + dov)
-    if salblock:
-        salicide_block(canvas, (x, y, x + width, y + length), x0 + half_size)
     return (x, y, x + width, y + length), metal_box
-
-
-def salicide_block(canvas, activ, contact_edge):
-    """SalBlock over a diode's Activ right of its contact column, whose right edge is
-    contact_edge: Sal.e from the contacts and Sal.c past the Activ on the other sides."""
-    left = contact_edge + rule("Sal_e")
-    extension = rule("Sal_c")
-    right = activ[2] + extension
-    if right - left < rule("Sal_a"):
-        raise ValueError(f"a photodiode {(activ[2] - activ[0]) / 1000:g} um wide leaves its salicide block "
-                         f"{(right - left) / 1000:g} um wide, below the kit minimum of {rule('Sal_a') / 1000:g} um")
-    return canvas.box("SalBlock", left, activ[1] - extension, right, activ[3] + extension)

@@ -19,7 +19,6 @@ METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 RECOG_DIODE = (99, 31)
-SALBLOCK = (28, 0)
 GRID = (480, 420)
 MANUFACTURING_GRID = 5
 
@@ -325,42 +324,6 @@ def test_dantenna_below_kit_minimum(width, length):
     layout.dbu = tech.DBU
     with pytest.raises(ValueError):
         dantenna(Canvas(layout, "diode"), 0, 0, width, length)
-
-
-@pytest.mark.parametrize("width, length", [(650, 480), (2900, 2900)])
-def test_dantenna_salicide_block(width, length, tmp_path):
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    canvas = Canvas(layout, "diode")
-    dantenna(canvas, 1000, 2000, width, length, contacts="edge", salblock=True)
-    path = tmp_path / "diode.gds"
-    layout.write(str(path))
-    layout, cell = read(path)
-
-    blocks = boxes(layout, cell, SALBLOCK)
-    assert len(blocks) == 1
-    block = blocks[0]
-    contact_edge = max(contact.right for contact in boxes(layout, cell, CONT))
-    extension = rule("Sal_c")
-    assert block.left == contact_edge + rule("Sal_e")
-    assert (block.bottom, block.right, block.top) == (2000 - extension, 1000 + width + extension,
-                                                      2000 + length + extension)
-    assert block.width() >= rule("Sal_a")
-    assert off_grid(layout, MANUFACTURING_GRID) == []
-
-
-def test_dantenna_salicide_block_too_narrow():
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    with pytest.raises(ValueError, match="salicide block 0.415 um wide, below the kit minimum of 0.42 um"):
-        dantenna(Canvas(layout, "diode"), 0, 0, 645, 480, contacts="edge", salblock=True)
-
-
-def test_dantenna_salicide_block_needs_edge_contacts():
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    with pytest.raises(ValueError, match="contacts along the diode's edge"):
-        dantenna(Canvas(layout, "diode"), 0, 0, 2000, 2000, salblock=True)
 
 
 # substrate and well ties

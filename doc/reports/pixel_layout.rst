@@ -213,12 +213,12 @@ it stopped the stand-in sweep at ss_cold with ``Timestep too small`` on D1 at 16
 (design review case P2 of the pixel schematic) and not the rail's, but with it a change of the
 wiring alone can fail a row.
 
-VDD metal runs only along the lower edge and up the right edge to MP3's well. The two rows of the
-tile meet at their upper edges, where their VDD is joined only through the shared n-well, so the
-array must join the VDD rails at its edges.
-
-D1 carries no salicide block (``brief:photodiode_salblock``). The kit's Magic rules, which the
-sign-off's extraction uses, read Recog.diode under SalBlock as a Schottky diode, so a blocked D1
-would not extract as a dantenna. The kit's KLayout LVS rules take a Schottky diode from
-Recog.diode over ThickGateOx instead and derive a dantenna without looking at SalBlock, which was
-read in the rule deck and not run.
+D1 carries no salicide block, as the PDK's dantenna PCell draws it, and the pixel's datasheet
+states the silicided diode under Limitations. The kit's Magic CIF input rules, which the
+sign-off's extraction uses, derive ``schottkyarea`` from Recog.diode and SalBlock. The kit's
+KLayout LVS deck takes SalBlock out of the diode marker before it derives a dantenna
+(``antenna_d_mk = recog_diode.not(antenna_d_exc)``, where ``antenna_d_exc`` holds
+``salblock_drw``). The photodiode cell of commit 594e891 with SalBlock added over D1 from Sal.e
+right of its contact column, run through ``signoff run --only lvs``, extracts a dantenna of
+0.43 um x 2.9 um, the contact strip alone, with its anode on a substrate net of its own, and
+fails LVS. The KLayout deck was read and not run.
