@@ -577,10 +577,13 @@ that comes within Act.b, Gat.d or pSD.d of another device or whose keep-out reac
 column, and checks after drawing that no routing metal of the pixel or the comparator lies in
 the keep-out.
 
-The floorplan of the pixel is planned and checked by ``python -m snopix.floorplan``, which
-places the blocks as the library's device generators draw them in the frame of 20 x 23 tracks
-and checks their spacing, the shared n-well edge, the light-path keep-out, the tie distances and
-the room for a doubled D1. The report "Floorplan of the PFM pixel" gives its figures.
+The pixel was planned before it was drawn by a floorplan tool, ``snopix.floorplan``, which placed
+the blocks as the library's device generators draw them in the frame of 20 x 23 tracks and
+checked their spacing, the shared n-well edge, the light-path keep-out, the tie distances and the
+room for a doubled D1. The report "Floorplan of the PFM pixel" is the record of that study. Its
+sizes differ from the drawn pixel (D1 of 4.075 um against 3.60 um, MN3 of 0.90 um against
+0.30 um), so the tool was removed from the package. The pixel generator's own checks and DRC
+judge the drawn pixel.
 
 Bias cell layout
 ~~~~~~~~~~~~~~~~

@@ -11,7 +11,7 @@ from snopix.primitives.comparator import PORTS
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 
-# the compact study's packed blocks of the comparator and its loads in the pixel frame
+# the comparator's share of the pixel frame in the compact front-end study, 9.60 um x 7.27 um
 BLOCK_UM = (9.60, 7.27)
 
 
@@ -42,7 +42,7 @@ def test_netlist_is_the_schematic(built):
     assert "XMXA A B VSS VSS sg13_lv_nmos w=0.9u l=1.75u ng=3 m=1" in text
 
 
-def test_fits_the_floorplan_block(built):
+def test_fits_its_share_of_the_pixel_frame(built):
     _, result = built
     box = result.layout.cell("comparator").bbox()
     assert box.left == 0 and box.bottom == 0

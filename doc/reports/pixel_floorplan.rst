@@ -18,6 +18,11 @@ its inverter), ``.venv/bin/python -m snopix.floorplan`` for the settled sizes an
 study's inverter. Frames of other heights were run with ``--study --tracks-y``. The command exits with 1 and names the failing check when any check
 fails, and when a rule cannot be read from the PDK.
 
+This report is the record of the pre-layout study. ``snopix.floorplan`` and its tests were
+removed from the package after commit 6776fc9, because the drawn pixel no longer has the plan's
+sizes (D1 of 3.60 um against 4.075 um, MN3 of 0.30 um against 0.90 um). The commands above run
+on the tree of that commit.
+
 Arrangement
 -----------
 
