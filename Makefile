@@ -33,9 +33,10 @@ signoff: cells
 # the generators over the size cases of the tests, judged by DRC and LVS
 sweep: $(VENV)/installed
 	rm -rf build/sweep
-	$(MAKE) --no-print-directory $(DOUBLE)/pfm_pixel_double_pd.yaml
+	$(MAKE) --no-print-directory $(DOUBLE)/pfm_pixel_double_pd.yaml $(APERTURE)/pfm_pixel_aperture_space.yaml
 	$(BIN)/python -m snopix.sweep --out build/sweep --required $(DESCRIPTIONS) tests/cases/sweep/*.yaml \
-		$(DOUBLE)/pfm_pixel_double_pd.yaml --optional tests/cases/descriptions/*.yaml
+		$(DOUBLE)/pfm_pixel_double_pd.yaml $(APERTURE)/pfm_pixel_aperture_space.yaml \
+		--optional tests/cases/descriptions/*.yaml
 	$(SNOPIX) check --cells build/sweep/cells build/sweep/gds/*.gds
 	signoff run build/sweep/sweep.toml --only drc
 	signoff run build/sweep/sweep_lvs.toml --only lvs
@@ -50,6 +51,13 @@ $(DOUBLE)/pfm_pixel_double_pd.yaml: cells/pfm_pixel.yaml xschem/pfm_pixel.sch te
 	cp $(DOUBLE)/xschem/pfm_pixel.sch $(DOUBLE)/pfm_pixel_double_pd.sch
 	sed -e 's/^cell: pfm_pixel$$/cell: pfm_pixel_double_pd/' \
 		-e 's#^schematic: .*#schematic: $(DOUBLE)/pfm_pixel_double_pd.sch#' $(DOUBLE)/cells/pfm_pixel.yaml > $@
+
+# the pixel with an aperture of one Metal5 space, under a schematic of its own name
+APERTURE := build/sweep/aperture
+$(APERTURE)/pfm_pixel_aperture_space.yaml: tests/cases/descriptions/pfm_pixel_aperture_space.yaml xschem/pfm_pixel.sch
+	mkdir -p $(APERTURE)
+	cp xschem/pfm_pixel.sch $(APERTURE)/pfm_pixel_aperture_space.sch
+	sed -e 's#^schematic: .*#schematic: $(APERTURE)/pfm_pixel_aperture_space.sch#' $< > $@
 
 bench: $(VENV)/installed
 	$(BIN)/python -m snopix.benchmark $(DESCRIPTIONS)

@@ -159,7 +159,9 @@ Photodiode
 ``photodiode`` holds the dantenna D1, centred in the cell, with its contacts in one column along
 its left edge, so that no Metal1 lies over the rest of the diode. Metal5 covers the cell, inset
 0.21 um from every edge so that neighbouring shields keep 0.42 um apart, and has exactly one
-aperture of the described size, centred over D1. The shield is tied to the ring's VSS through a
+aperture of the described size, centred over D1. Each side of the aperture is a Metal5 space,
+so a description whose aperture is narrower than M5.b in either direction is refused when it is
+read, in the photodiode and in the pixel alike. The shield is tied to the ring's VSS through a
 via stack. No other metal lies over the aperture, and the PDK's no-fill layers (NoMetFiller and
 the nofill layer of Metal1 to Metal5, TopMetal1 and TopMetal2) cover it, so that fill added at
 tape-out keeps out of the light path.
@@ -749,8 +751,9 @@ Make targets
      - pytest, ``snopix check`` on every built cell, the sign-off run, and the sweep
    * - ``make sweep``
      - builds the library's descriptions, the size cases of ``tests/cases/sweep`` (which must
-       build) and those of ``tests/cases/descriptions`` (which may be refused), checks them
-       with ``snopix check``, and runs DRC on all and LVS on those with devices
+       build) and those of ``tests/cases/descriptions`` (which may be refused), the pixel of
+       the fault ``double_pd_area`` and the pixel with an aperture of one M5.b space, checks
+       them with ``snopix check``, and runs DRC on all and LVS on those with devices
    * - ``make bench``
      - the median of five build times of each description and of the library
    * - ``make views``

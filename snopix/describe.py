@@ -249,6 +249,8 @@ def check(data, source):
         if key not in data:
             raise DescriptionError(source, key, "is missing")
         sizes[key] = check_size(source, key, data[key], minimum_of)
+    if "aperture" in sizes:
+        check_aperture(source, sizes["aperture"])
 
     matched = {}
     if "matched" in spec:
@@ -378,3 +380,12 @@ def check_size(source, key, value, minimum_of=None):
             if item < minimum - 1e-9:
                 raise DescriptionError(source, key, f"{item:g} um is below the kit minimum of {minimum:g} um")
     return (width, length)
+
+
+def check_aperture(source, aperture):
+    """The aperture is a hole in the Metal5 shield, so each of its sides is a Metal5 space."""
+    space = tech.rule("Mn_b")
+    for item in aperture:
+        if item < space - 1e-9:
+            raise DescriptionError(source, "aperture", f"{item:g} um is below M5.b, the Metal5 space of "
+                                   f"{space:g} um across the shield's aperture")

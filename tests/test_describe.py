@@ -41,6 +41,9 @@ REFUSED_ON_LOAD = [
     ("tap_ring_guard_ring_none", "guard_ring", "a 'tap_ring' needs one of ptap, ntap, double, not 'none'"),
     ("photodiode_missing_aperture", "aperture", "is missing"),
     ("photodiode_diode_below", "diode", "0.475 um is below the kit minimum of 0.48 um"),
+    ("photodiode_aperture_narrow", "aperture", "0.205 um is below M5.b, the Metal5 space of 0.21 um"),
+    ("photodiode_aperture_short", "aperture", "0.205 um is below M5.b, the Metal5 space of 0.21 um"),
+    ("pfm_pixel_aperture_narrow", "aperture", "0.205 um is below M5.b, the Metal5 space of 0.21 um"),
     ("pair_fingers_zero", "device.fingers", "must be a whole number of at least 1, not 0"),
     ("pair_width_below", "device.w", "0.145 um is below the kit minimum of 0.15 um"),
     ("pair_length_below", "device.l", "0.125 um is below the kit minimum of 0.13 um"),
@@ -116,6 +119,8 @@ ACCEPTED = [
     "comparator_pitch_low",
     "bias_ratio_two",
     "bias_decap_minimum",
+    "photodiode_aperture_space",
+    "pfm_pixel_aperture_space",
 ]
 
 BUILT = [
@@ -137,6 +142,7 @@ BUILT = [
     "pair_length_shortest",
     "mirror_two_odd",
     "mirror_dummies_poly",
+    "photodiode_aperture_space",
 ]
 
 

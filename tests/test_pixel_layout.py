@@ -170,6 +170,21 @@ def test_doubled_diode_builds_in_the_same_frame(tmp_path):
     assert result.layout.cell("pfm_pixel").bbox() == kdb.Box(0, 0, 9600, 9660)
 
 
+def test_aperture_of_one_metal5_space(tmp_path):
+    space = tech.rule("Mn_b")
+    result = build_file(describe_variant(tmp_path, aperture={"w": space, "l": space}), tmp_path / "out")
+    cell = result.layout.cell("pfm_pixel")
+    holes = (kdb.Region(cell.bbox()) - region(result, "Metal5")).merged()
+    assert [(box.width(), box.height()) for box in (polygon.bbox() for polygon in holes.each())] == \
+        [(tech.nm(space), tech.nm(space))]
+
+    narrow = round(space - tech.MANUFACTURING_GRID, 3)
+    with pytest.raises(DescriptionError) as error:
+        build_file(describe_variant(tmp_path, aperture={"w": space, "l": narrow}), tmp_path / "refused")
+    assert error.value.key == "aperture"
+    assert f"below M5.b, the Metal5 space of {space:g} um" in error.value.reason
+
+
 @pytest.mark.parametrize("changes, key, reason", [
     ({"diode": {"w": 6.50, "l": 6.50}}, "diode", "D1 comes within"),
     ({"diode": {"w": 7.50, "l": 5.00}}, "diode", "the inverter's well reaches D1"),
