@@ -6,6 +6,11 @@ are read from the PDK under ``$PDK_ROOT`` when a cell is drawn, and no device is
 PDK's PCells. Each cell is built together with a 2x2 tile of itself, in which the upper row is
 mirrored about x so that the VDD rails of the two rows meet.
 
+Every command of the package (``snopix build``, ``snopix check`` and the ``python -m`` commands
+that the Makefile runs) stops when ``PDK_ROOT`` is not set or holds no ``ihp-sg13g2`` kit, when a
+tool it needs (xschem) is not on ``PATH`` or when an input file is missing. It then prints one
+line on stderr, naming the setting, tool or file and the reason, and exits with 1.
+
 Cell descriptions
 -----------------
 
@@ -701,7 +706,8 @@ Layout checks
 ``snopix check [--cells FOLDER] GDS...`` judges built layouts against their descriptions, which it
 finds by the top cell's name (a ``_2x2`` tile takes its cell's description). It prints one line
 for each failure, ``FAIL <gds>: <rule>: <what>``, or ``ok <gds>``, and exits with 1 if anything
-failed.
+failed. A GDS file or a descriptions folder that does not exist stops the command before any
+file is checked.
 
 .. list-table::
    :header-rows: 1

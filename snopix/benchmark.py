@@ -6,7 +6,9 @@ import tempfile
 import time
 from pathlib import Path
 
+from . import missing
 from .build import build_file
+from .describe import DescriptionError
 
 REPEATS = 5
 GOAL_SECONDS = 1.0
@@ -23,11 +25,22 @@ def median_time(paths, out):
     return statistics.median(timed(paths, out) for _ in range(REPEATS))
 
 
+@missing.one_line("snopix.benchmark")
 def main(argv=None):
     paths = [Path(argument) for argument in (argv if argv is not None else sys.argv[1:])]
     if not paths:
         print("usage: python -m snopix.benchmark DESCRIPTION...", file=sys.stderr)
         return 2
+    missing.kit()
+    missing.files(paths)
+    try:
+        return report(paths)
+    except DescriptionError as error:
+        print(f"snopix.benchmark: {error}", file=sys.stderr)
+        return 1
+
+
+def report(paths):
     with tempfile.TemporaryDirectory() as folder:
         out = Path(folder)
         print(f"{'description':32} {'median s':>9}  of {REPEATS} builds, goal {GOAL_SECONDS:g} s a cell")

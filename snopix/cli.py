@@ -4,12 +4,16 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import missing
 from .describe import DescriptionError
 
 
+@missing.one_line("snopix build")
 def command_build(arguments):
     from .build import build_file
 
+    missing.kit()
+    missing.files(arguments.descriptions)
     failed = 0
     for path in arguments.descriptions:
         try:
@@ -22,9 +26,13 @@ def command_build(arguments):
     return 1 if failed else 0
 
 
+@missing.one_line("snopix check")
 def command_check(arguments):
     from .layout_check import run
 
+    missing.kit()
+    missing.folder(arguments.cells)
+    missing.files(arguments.gds)
     return run(arguments.gds, arguments.cells)
 
 

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import describe
+from . import describe, tech
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
@@ -342,7 +342,7 @@ def main(argv=None):
                              {row["name"]: row["corners"] for row in rows if "corners" in row}, optional)
         values.update(read_figures(arguments.run, FIGURES[description.kind], optional=description.cell in BENCHES))
         report = json.loads((arguments.run / "report.json").read_text())
-    except (DatasheetError, describe.DescriptionError, OSError, ValueError) as error:
+    except (DatasheetError, describe.DescriptionError, tech.TechError, OSError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     run = {

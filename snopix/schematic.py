@@ -3,13 +3,12 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from . import tech
+from . import missing, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 PROJECT_RCFILE = ROOT / "xschem" / "xschemrc"
@@ -203,8 +202,8 @@ def netlist(path, folder):
     cell = path.stem
     if not path.is_file():
         raise SchematicError(f"{path}: no such schematic")
-    if shutil.which("xschem") is None:
-        raise SchematicError(f"{path}: xschem is not on PATH")
+    # a missing tool is no fault of the schematic, so it is not a refusal
+    missing.tool("xschem")
 
     lines = clean(run_xschem(path, cell, folder), path)
     check(lines, cell, path)
@@ -224,17 +223,15 @@ def write_output(path, text):
         raise SchematicError(f"{path}: cannot write ({error.strerror or error})") from None
 
 
+@missing.one_line("snopix.schematic")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m snopix.schematic")
     parser.add_argument("--out", type=Path, required=True, help="folder of the netlists")
     parser.add_argument("schematics", nargs="+", type=Path)
     arguments = parser.parse_args(argv)
 
-    try:
-        tech.kit_root()
-    except tech.TechError as error:
-        print(f"snopix.schematic: {error}", file=sys.stderr)
-        return 1
+    missing.kit()
+    missing.tool("xschem")
 
     failed = 0
     for path in arguments.schematics:

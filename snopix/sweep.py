@@ -6,6 +6,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from . import missing
 from .build import build_file
 from .describe import DescriptionError
 
@@ -51,6 +52,7 @@ def configuration(out, cells, joined):
     return "\n".join(lines) + "\n"
 
 
+@missing.one_line("sweep")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m snopix.sweep")
     parser.add_argument("--out", type=Path, required=True)
@@ -58,6 +60,9 @@ def main(argv=None):
     parser.add_argument("--optional", nargs="*", type=Path, default=[], help="descriptions that may be refused")
     arguments = parser.parse_args(argv)
 
+    # an optional description that cannot be read would otherwise pass as refused
+    missing.kit()
+    missing.files(arguments.required + arguments.optional)
     built, refused, joined, device_free, names = [], [], {}, set(), {}
     (arguments.out / "cells").mkdir(parents=True, exist_ok=True)
     for path in arguments.required + arguments.optional:

@@ -186,15 +186,19 @@ def test_output_and_exit_code(cases, capsys):
     assert layout_check.main(["--cells", str(cases / "cells"), str(gds / "clean.gds"), str(gds / "tile.gds")]) == 0
     assert capsys.readouterr().out.splitlines() == [f"ok {gds / 'clean.gds'}", f"ok {gds / 'tile.gds'}"]
 
-    paths = [gds / "clean.gds", gds / "garbled.gds", gds / "nowhere.gds", gds / "pin_off_x.gds"]
+    paths = [gds / "clean.gds", gds / "garbled.gds", gds / "pin_off_x.gds"]
     assert cli.main(["check", "--cells", str(cases / "cells")] + [str(path) for path in paths]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == f"ok {paths[0]}"
     assert lines[1].startswith(f"FAIL {paths[1]}: input: cannot be read as a layout")
-    assert lines[2] == f"FAIL {paths[2]}: input: the file does not exist"
-    assert lines[3] == (f"FAIL {paths[3]}: grid: pin PD on Metal1 at (2.881, 5.04) um "
+    assert lines[2] == (f"FAIL {paths[2]}: grid: pin PD on Metal1 at (2.881, 5.04) um "
                         "is off the 0.48 x 0.42 um routing grid")
-    assert len(lines) == 4
+    assert len(lines) == 3
+
+    # a missing file stops the command before any file is checked
+    assert cli.main(["check", "--cells", str(cases / "cells"), str(paths[0]), str(gds / "nowhere.gds")]) == 1
+    output = capsys.readouterr()
+    assert (output.out, output.err) == ("", f"snopix check: {gds / 'nowhere.gds'}: no such file\n")
 
 
 def test_crash_fails_and_the_rest_is_checked(cases, capsys, monkeypatch):

@@ -179,7 +179,7 @@ def test_missing_schematic(tmp_path):
 def test_without_xschem(tmp_path):
     result = run_netlister(ROOT, tmp_path, "xschem/pfm_bias.sch", path=str(tmp_path))
     assert result.returncode == 1
-    assert "xschem/pfm_bias.sch: xschem is not on PATH" in result.stderr
+    assert result.stderr == "snopix.schematic: xschem is not on PATH\n"
     assert not (tmp_path / "pfm_bias.spice").exists()
 
 
