@@ -14,6 +14,7 @@ def command_build(arguments):
 
     missing.kit()
     missing.files(arguments.descriptions)
+
     failed = 0
     for path in arguments.descriptions:
         try:

@@ -63,6 +63,7 @@ def main(argv=None):
     # an optional description that cannot be read would otherwise pass as refused
     missing.kit()
     missing.files(arguments.required + arguments.optional)
+
     built, refused, joined, device_free, names = [], [], {}, set(), {}
     (arguments.out / "cells").mkdir(parents=True, exist_ok=True)
     for path in arguments.required + arguments.optional:
