@@ -6,6 +6,11 @@ are read from the PDK under ``$PDK_ROOT`` when a cell is drawn, and no device is
 PDK's PCells. Each cell is built together with a 2x2 tile of itself, in which the upper row is
 mirrored about x so that the VDD rails of the two rows meet.
 
+Every command of the package (``snopix build``, ``snopix check`` and the ``python -m`` commands
+that the Makefile runs) stops when ``PDK_ROOT`` is not set or holds no ``ihp-sg13g2`` kit, when a
+tool it needs (xschem) is not on ``PATH`` or when an input file is missing. It then prints one
+line on stderr, naming the setting, tool or file and the reason, and exits with 1.
+
 Cell descriptions
 -----------------
 
@@ -159,7 +164,9 @@ Photodiode
 ``photodiode`` holds the dantenna D1, centred in the cell, with its contacts in one column along
 its left edge, so that no Metal1 lies over the rest of the diode. Metal5 covers the cell, inset
 0.21 um from every edge so that neighbouring shields keep 0.42 um apart, and has exactly one
-aperture of the described size, centred over D1. The shield is tied to the ring's VSS through a
+aperture of the described size, centred over D1. Each side of the aperture is a Metal5 space,
+so a description whose aperture is narrower than M5.b in either direction is refused when it is
+read, in the photodiode and in the pixel alike. The shield is tied to the ring's VSS through a
 via stack. No other metal lies over the aperture, and the PDK's no-fill layers (NoMetFiller and
 the nofill layer of Metal1 to Metal5, TopMetal1 and TopMetal2) cover it, so that fill added at
 tape-out keeps out of the light path.
@@ -582,10 +589,13 @@ that comes within Act.b, Gat.d or pSD.d of another device or whose keep-out reac
 column, and checks after drawing that no routing metal of the pixel or the comparator lies in
 the keep-out.
 
-The floorplan of the pixel is planned and checked by ``python -m snopix.floorplan``, which
-places the blocks as the library's device generators draw them in the frame of 20 x 23 tracks
-and checks their spacing, the shared n-well edge, the light-path keep-out, the tie distances and
-the room for a doubled D1. The report "Floorplan of the PFM pixel" gives its figures.
+The pixel was planned before it was drawn by a floorplan tool, ``snopix.floorplan``, which placed
+the blocks as the library's device generators draw them in the frame of 20 x 23 tracks and
+checked their spacing, the shared n-well edge, the light-path keep-out, the tie distances and the
+room for a doubled D1. The report "Floorplan of the PFM pixel" is the record of that study. Its
+sizes differ from the drawn pixel (D1 of 4.075 um against 3.60 um, MN3 of 0.90 um against
+0.30 um), so the tool was removed from the package. The pixel generator's own checks and DRC
+judge the drawn pixel.
 
 Bias cell layout
 ~~~~~~~~~~~~~~~~
@@ -701,7 +711,8 @@ Layout checks
 ``snopix check [--cells FOLDER] GDS...`` judges built layouts against their descriptions, which it
 finds by the top cell's name (a ``_2x2`` tile takes its cell's description). It prints one line
 for each failure, ``FAIL <gds>: <rule>: <what>``, or ``ok <gds>``, and exits with 1 if anything
-failed.
+failed. A GDS file or a descriptions folder that does not exist stops the command before any
+file is checked.
 
 .. list-table::
    :header-rows: 1
@@ -751,8 +762,9 @@ Make targets
      - pytest, ``snopix check`` on every built cell, the sign-off run, and the sweep
    * - ``make sweep``
      - builds the library's descriptions, the size cases of ``tests/cases/sweep`` (which must
-       build) and those of ``tests/cases/descriptions`` (which may be refused), checks them
-       with ``snopix check``, and runs DRC on all and LVS on those with devices
+       build) and those of ``tests/cases/descriptions`` (which may be refused), the pixel of
+       the fault ``double_pd_area`` and the pixel with an aperture of one M5.b space, checks
+       them with ``snopix check``, and runs DRC on all and LVS on those with devices
    * - ``make bench``
      - the median of five build times of each description and of the library
    * - ``make views``
