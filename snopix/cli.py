@@ -1,4 +1,4 @@
-"""Command line: snopix build, snopix check, snopix size."""
+"""Command line: snopix build, snopix check, snopix extract, snopix size."""
 
 import argparse
 import sys
@@ -28,6 +28,18 @@ def command_check(arguments):
     return run(arguments.gds, arguments.cells)
 
 
+def command_extract(arguments):
+    from .extract import ExtractError, estimate, table
+
+    try:
+        report = estimate(arguments.gds, arguments.net, arguments.magic)
+    except ExtractError as error:
+        print(f"refused {error}", file=sys.stderr)
+        return 1
+    print(table(report))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="snopix")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -39,6 +51,11 @@ def main(argv=None):
     check.add_argument("--cells", type=Path, default=Path("cells"), help="folder of the cell descriptions")
     check.add_argument("gds", nargs="+", type=Path)
     check.set_defaults(run=command_check)
+    extract = commands.add_parser("extract", help="estimate the capacitance and resistance of a layout's nets")
+    extract.add_argument("gds", type=Path)
+    extract.add_argument("--net", help="report this net only")
+    extract.add_argument("--magic", type=Path, help="Magic extraction file (default: the kit's)")
+    extract.set_defaults(run=command_extract)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 
