@@ -523,19 +523,19 @@ class FringeTargets:
         return couple, substrate
 
 
-def edges(region):
-    """Axis-parallel edges of a region as (side, start, end, level) in the frame in which the
-    edge faces +y. Like Magic, diagonal edges are left out of the fringe and sidewall terms."""
-    for polygon in region.each():
-        for edge in polygon.each_edge():
-            dx, dy = edge.dx() * DBU, edge.dy() * DBU
-            x, y = edge.p1.x * DBU, edge.p1.y * DBU
-            if dy == 0 and dx:
-                start, end = sorted((x, x + dx))
-                yield ("top", start, end, y) if dx > 0 else ("bottom", start, end, -y)
-            elif dx == 0 and dy:
-                start, end = sorted((y, y + dy))
-                yield ("left", start, end, -x) if dy > 0 else ("right", start, end, x)
+def edges(outline):
+    """Axis-parallel edges of a region's outline as (side, start, end, level) in the frame in
+    which the edge faces +y. Like Magic, diagonal edges are left out of the fringe and sidewall
+    terms."""
+    for edge in outline.each():
+        dx, dy = edge.dx() * DBU, edge.dy() * DBU
+        x, y = edge.p1.x * DBU, edge.p1.y * DBU
+        if dy == 0 and dx:
+            start, end = sorted((x, x + dx))
+            yield ("top", start, end, y) if dx > 0 else ("bottom", start, end, -y)
+        elif dx == 0 and dy:
+            start, end = sorted((y, y + dy))
+            yield ("left", start, end, -x) if dy > 0 else ("right", start, end, x)
 
 
 def edge_part(result, coefficients, kind, own, planes, order):
@@ -553,9 +553,15 @@ def edge_part(result, coefficients, kind, own, planes, order):
     neighbour_keys = [key for array, key in found for _ in range(len(array))]
     framed = {side: facing_up(neighbours, side) for side in ("top", "bottom", "right", "left")}
 
+    # where a gate meets its source or drain, Magic sees a device terminal and no perimeter
+    terminals = kdb.Edges()
+    for group in planes[order]:
+        if group.kind in ("diffusion", "hv_diffusion"):
+            terminals += group.region.edges()
+
     for group in own:
         key = group.key
-        for side, start, end, level in edges(group.region):
+        for side, start, end, level in edges(group.region.edges() - terminals):
             result.add(key, SUBSTRATE, perimeter * (end - start))
             for low, high, depth, neighbour in nearest(framed[side], neighbour_keys, start, end, level, halo):
                 run = high - low

@@ -128,6 +128,13 @@ def test_via_adds_the_file_value(tmp_path):
     assert 18 + 5.0 < value < 18 + 6.0
 
 
+def test_gate_edges_against_hand(tmp_path):
+    case = HAND["gate"]
+    path = draw(tmp_path / "gate.gds", [("Activ", case["activ"], None), ("GatPoly", case["poly"], "G")])
+    value = couplings(extract.estimate(path), "G")[extract.SUBSTRATE] / 1000
+    assert agrees(value, case["substrate_ff"], case["tolerance"]), value
+
+
 # the largest first
 
 @pytest.mark.parametrize("larger", ["B", "C"])

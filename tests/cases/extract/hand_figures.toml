@@ -34,6 +34,15 @@ tolerance = 0.01
 past = 20.21
 within = 20.18
 
+[gate]
+# a GatPoly strip 1.0 um x 1.5 um across an Activ strip 0.5 um wide: 1.5 um2 x 87.433 and, as Magic
+# counts it, the perimeter less the two 0.5 um edges where the gate meets its source and drain,
+# 4.0 um x 44.537
+poly = [0.5, -0.5, 1.5, 1.0]
+activ = [0.0, 0.0, 2.0, 0.5]
+substrate_ff = 0.30930
+tolerance = 0.01
+
 [pixel]
 # wiring capacitance of PD against the sum of the capacitors on PD in the netlist of
 # signoff extract signoff/pfm.toml pfm_pixel
