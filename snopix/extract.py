@@ -213,6 +213,9 @@ def read_layout(path):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise ExtractError(f"{path}: holds {len(tops)} top cells, not one")
+    if abs(layout.dbu - DBU) > 1e-12:
+        layout.transform(kdb.ICplxTrans(layout.dbu / DBU))
+        layout.dbu = DBU
     return layout, tops[0]
 
 

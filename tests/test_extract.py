@@ -135,6 +135,17 @@ def test_gate_edges_against_hand(tmp_path):
     assert agrees(value, case["substrate_ff"], case["tolerance"]), value
 
 
+def test_database_unit_of_5nm(tmp_path):
+    layout = kdb.Layout()
+    layout.dbu = 0.005
+    top = layout.create_cell("coarse")
+    top.shapes(layout.layer(*tech.layer("Metal1"))).insert(kdb.Box(0, 0, 2000, 2000))
+    top.shapes(layout.layer(*tech.layer("Metal1.pin"))).insert(kdb.Text("A", kdb.Trans(kdb.Point(1000, 1000))))
+    layout.write(str(tmp_path / "coarse.gds"))
+    value = couplings(extract.estimate(tmp_path / "coarse.gds"), "A")[extract.SUBSTRATE] / 1000
+    assert agrees(value, HAND["plate"]["substrate_ff"], HAND["plate"]["tolerance"]), value
+
+
 # the largest first
 
 @pytest.mark.parametrize("larger", ["B", "C"])
