@@ -722,6 +722,158 @@ failed.
      - metal, GatPoly or fill other than the shield overlaps the aperture, or a no-fill layer
        misses it
 
+Parasitic estimator
+-------------------
+
+``snopix extract GDS [--net NAME] [--magic FILE]`` estimates the wiring capacitance of every net
+of a layout, or of the named net, and the resistance between its pins. ``snopix.extract`` does
+the same for the sizing script (``estimate()`` returns the figures and ``table()`` formats them).
+The layout is read with klayout.db and flattened. Nets are traced through GatPoly, Activ (split
+by the gates), Cont, Metal1 to Metal5, TopMetal1 and TopMetal2 and their vias. An n-tap (Activ in
+NWell without pSD) ties the n-well to its net, and a p-tap (Activ with pSD outside NWell) ties the
+substrate. A label of the top cell names the net under it, a label of a sub-cell names a net that
+has no top-level label as ``cell/label``, and any other net is named by its lower left corner in
+um (``net_0.39_0.64``).
+
+Every coefficient comes from the kit's Magic extraction file
+(``$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech``), read when the command runs,
+in its nominal variant ``()``: the plane order, ``sidehalo``, ``defaultareacap``,
+``defaultperimeter``, ``defaultoverlap``, ``defaultsideoverlap``, ``defaultsidewall``, ``resist``
+and ``contact``. The capacitance is counted as Magic's extractor counts it.
+
+- Each part of a GatPoly or metal shape couples to the nearest conductor on a plane below it
+  (``defaultoverlap``), or to the substrate (``defaultareacap``) where there is none.
+- Each edge adds its ``defaultperimeter`` value to the substrate. The fringe field spreads out
+  from the edge, and the share 2/pi atan(m d) of it ends within the distance d, where m is
+  0.02/um times the area coefficient of the pair of layers in aF/um2. The nearest conductor of
+  the same layer within ``sidehalo`` (8 um) stops the field, and conductors on other planes
+  within it take their share at their ``defaultsideoverlap`` value, less the part that the
+  planes between shield. What they take is removed from the edge's substrate capacitance.
+- Two facing edges of one layer on different nets couple by value x length / (spacing + offset)
+  of ``defaultsidewall``.
+- Where a gate meets its source or drain, Magic sees a device terminal, so those edges have no
+  perimeter.
+
+The resistance between each pair of pins (the shapes of ``MetalN.pin`` under a top-level label)
+is solved on a grid of cells at most 0.1 um long through the net's metals, with the ``resist``
+sheet value of each metal and the ``contact`` value of each via polygon, taken as one cut. A
+pin's cells are one node, so the figure runs from the pin's edge. The file gives no sheet value
+for GatPoly or Activ, so pins that only those layers join are printed as ``no metal path``.
+
+The table lists, for each net, the substrate, the other nets from the largest capacitance down,
+and the total, in fF, then the pin pairs from the largest resistance down, in ohm. The
+substrate is left out of the rows of the net that the p-taps tie it to, because the two are one
+node. A layout whose database unit is not 1 nm is scaled to 1 nm.
+
+An input that cannot be estimated is refused with one line on standard error,
+``refused <file>: <reason>``, exit status 1, and no table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Refused when
+   * - GDS
+     - it does not exist, does not parse, or has other than one top cell
+   * - ``--net``
+     - no net of the layout has the name. The line lists the nets found.
+   * - a layer
+     - the Magic file has no value for it, such as MIM (``*mimcap`` has no ``defaultareacap`` in
+       the nominal variant)
+   * - Magic file
+     - it cannot be read, has no extract section, gives its values in other units than microns,
+       or lacks a coefficient that a layer of the layout needs. The line names the statement,
+       the Magic type and the layer.
+
+Each kind of figure is compared with a second source in ``tests/test_extract.py``, with the hand
+figures and their layouts in ``tests/cases/extract/hand_figures.toml``. A case just past each
+tolerance (a plate of 10.06 um, plates of 10.05 um, a wire of 20.21 um) must fail the
+comparison. The figures below are from ``.venv/bin/pytest -q tests/test_extract.py`` and
+``snopix extract build/gds/pfm_pixel.gds --net PD`` at commit 08dc291.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second source
+     - Tolerance
+     - Estimate
+     - Second source's figure
+   * - 10 um x 10 um Metal1 plate to substrate
+     - hand: 100 x 35.015 aF + 40 x 39.585 aF
+     - 1 %
+     - 5.0849 fF
+     - 5.0849 fF
+   * - Metal2 plate on a Metal1 plate of the same 10 um x 10 um outline
+     - hand: 100 x 67.225 aF between the plates, 40 x 34.798 aF from Metal2 to substrate
+     - 1 %
+     - 6.7225 fF, 1.3919 fF
+     - 6.7225 fF, 1.3919 fF
+   * - GatPoly 1.0 um x 1.5 um across a 0.5 um Activ strip, to substrate
+     - hand: 1.5 x 87.433 aF + 4.0 x 44.537 aF
+     - 1 %
+     - 0.3093 fF
+     - 0.3093 fF
+   * - Metal1 wire 0.2 um wide, 19.6 um between its pins
+     - hand: 98 squares x 0.110 ohm
+     - 1 %
+     - 10.780 ohm
+     - 10.78 ohm
+   * - Wiring capacitance of PD in ``pfm_pixel``
+     - the capacitors on PD in the netlist of ``signoff extract signoff/pfm.toml pfm_pixel``
+     - 25 %
+     - 3.011 fF (ratio 1.034)
+     - 2.912 fF
+
+On PD the estimate and Magic's netlist split as follows, in aF. The comparator's inner nets carry
+no label, so the estimator names them by their corners, and they are matched to Magic's names by
+the devices on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Other net (the estimator's name)
+     - Estimate
+     - Magic
+   * - substrate and VSS
+     - 705.7 + 1022.6
+     - 1697.3
+   * - VDD
+     - 657.8
+     - 606.4
+   * - x1_a (``net_0.39_0.64``)
+     - 243.5
+     - 233.2
+   * - x1_b (``net_0.73_0.64``)
+     - 92.6
+     - 92.3
+   * - rel (``comparator/OUT``)
+     - 88.1
+     - 88.2
+   * - rst (``net_0.7_4.28``)
+     - 71.6
+     - 70.3
+   * - x1_tail (``net_4.715_0.64``)
+     - 61.7
+     - 61.2
+   * - VTH, VR, VBP
+     - 27.4, 15.4, 6.0
+     - 27.3, 15.2, 6.0
+   * - the rest
+     - 18.3
+     - 14.3
+
+Most of the difference on VDD comes from the no-fill markers over the aperture. Magic reads
+``MetalN.nofill`` (datatype 23) as obstruction types and lets them shield fringe fields, while
+the estimator takes them as markers with no material. A copy of the pixel without the no-fill
+layers, extracted by Magic 8.3.629 with the commands of the sign-off's extraction step, gave
+3.004 fF on PD (652.7 aF to VDD) against the estimator's 3.011 fF (657.8 aF) at commit 08dc291.
+Two smaller differences remain. Magic holds each sidewall offset on its 10 nm grid (-0.05 um for
+Metal1, where the file gives -0.057 um), which makes its coupling of two Metal1 lines 0.3 um
+apart 2.8 % lower than the estimate, and the sign-off's netlist leaves out couplings below about
+1 aF. Diagonal edges take no fringe or sidewall part, as in Magic, and a non-Manhattan target is
+taken as the boxes around its trapezoids.
+
 Views
 -----
 
