@@ -668,18 +668,21 @@ def resistance(traced, net, coefficients):
         numbers[metal][cells[:, 0], cells[:, 1]] = np.arange(count, count + len(cells))
         count += len(cells)
         pinned[metal] = np.zeros(grid.shape, dtype=bool)
-    for index, pin in enumerate(net.pins):
-        if pin.metal in masks:
-            inside = grid.cover(pin_boxes[index]) & masks[pin.metal]
-            numbers[pin.metal][inside] = index
-            pinned[pin.metal] |= inside
-
     rows, columns, values = [], [], []
 
     def join(first, second, conductance):
         rows.extend([first, second, first, second])
         columns.extend([second, first, first, second])
         values.extend([-conductance, -conductance, conductance, conductance])
+
+    # pins on one shape are shorted
+    for index, pin in enumerate(net.pins):
+        if pin.metal in masks:
+            inside = grid.cover(pin_boxes[index]) & masks[pin.metal]
+            for other in set(numbers[pin.metal][inside & pinned[pin.metal]].tolist()):
+                join(index, other, 1e12)
+            numbers[pin.metal][inside] = index
+            pinned[pin.metal] |= inside
 
     # a pin's cells are one node, so current flows from the pin's edge
     for metal in metals:

@@ -170,6 +170,14 @@ def test_largest_resistance_listed_first(tmp_path, places):
     assert value > max(pair[2] for pair in net.resistances[1:])
 
 
+def test_two_labels_on_one_pin(tmp_path):
+    path = wire(tmp_path, 20.0, [("A", 0.0), ("B", 0.0), ("C", 19.8)])
+    [net] = extract.estimate(path).nets
+    values = {(first, second): value for first, second, value in net.resistances}
+    assert values[("A", "B")] == pytest.approx(0, abs=1e-6)
+    assert values[("A", "C")] == pytest.approx(HAND["wire"]["resistance_ohm"], rel=HAND["wire"]["tolerance"])
+
+
 def test_unjoined_pins_have_no_figure(tmp_path):
     path = draw(tmp_path / "apart.gds", [
         ("Metal1", (0, 0, 5, 0.2), ("P", (0, 0, 0.2, 0.2))),
