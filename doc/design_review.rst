@@ -241,9 +241,10 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - medium
      - A shared p-tap ring alone costs about 5.9 um2 of a 10 um pixel. A bottom-up estimate from
        the PDK's rules comes before the layout, on the sizes that the schematic benches prove.
-     - ``snopix.floorplan`` places the blocks as the device generators draw them, ties and wells
-       included, and finds 38.38 um2 of the frame left for routing with the schematic's sizes
-       (report "Floorplan of the PFM pixel"). The comparator's layout, ties and well band
+     - The pre-layout block plan ``snopix.floorplan`` placed the blocks as the device generators
+       drew them, ties and wells included, and found 38.38 um2 of the frame left for routing with
+       the schematic's sizes (report "Floorplan of the PFM pixel"). The tool was removed from the
+       package after commit 6776fc9, because the drawn pixel no longer has its sizes. The comparator's layout, ties and well band
        included, is 9.60 um x 4.20 um (``comparator.area_um2`` 40.32 um2 in the sign-off run).
        ``pixel_area`` on the layout is 92.736 um2 (``signoff run`` at commit 74f3486), the
        frame of 20 x 23 tracks, which ``tests/test_pixel_layout.py`` compares with the hand
@@ -253,8 +254,15 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - medium
      - Only rows with three recorded attempts, named in ``out_of_reach``, may stand at a release.
      - Three attempts on the PDK's card for each of ``f_20pa`` and ``linear_range`` are recorded
-       in ``doc/attempts/``. The locked rows do not name them in ``out_of_reach`` yet, which only
-       the locked file can do, so both rows stay pending as ``tool:`` rows.
+       in ``doc/attempts/``, and the locked rows name them in ``out_of_reach``. A release run
+       (``signoff run signoff/pfm.toml --release`` at commit 77cd256) marks both rows as unmet
+       and recorded as out of reach, so both may stand. ``linear_range`` may stand only because
+       ``benches/linear_fit.py`` now prints ``range_db = 0`` when every sweep point gives a rate
+       and no window qualifies, which is the case at tt, ss_hot and ff_hot on the PDK's card;
+       a row must be measured to stand. ``tests/test_linear_fit.py`` holds that case, the case
+       just past the last window, and a sweep with a point without a rate, which still prints no
+       figure. Both rows stay in ``signoff/pending`` as ``tool:`` rows, and no release is cut
+       while that list holds a row.
    * - 19
      - The area reserve does not fit either
      - high
@@ -262,7 +270,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
        well, 200 nA tail, 15 transistors, single ties, a shared n-well band) fits 9.60 um x 7.27
        um of the 9.60 um x 9.66 um frame.
      - The schematic benches run on the compact sizes, with the loads at L 1.75 um and a
-       low-switching inverter, and ``snopix.floorplan`` fits them in the frame. The pixel layout
+       low-switching inverter, and the retired block plan ``snopix.floorplan`` fitted them in the frame. The pixel layout
        fits the frame with them (``pixel_area`` 92.736 um2, ``signoff run`` at commit 74f3486),
        with MP3 in a second n-well on the upper edge, because the comparator's PMOS row has no
        room for it.
@@ -285,8 +293,9 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - medium
      - The PMOS gate end cap reaches past the shared edge, so mirrored neighbours merge their
        gates. Only the n-well and the supply rail may reach that edge.
-     - The ``frame`` check of ``snopix.floorplan``: the PMOS Activ starts at 0.27 um with its end
-       caps on the inner side, and only the VDD rail and the n-well reach the shared edge.
+     - The ``frame`` check of the retired block plan ``snopix.floorplan`` placed the PMOS Activ at
+       0.27 um with its end caps on the inner side, and only the VDD rail and the n-well at the
+       shared edge.
        In the comparator's layout only the n-well, the VDD rail and the outline lie within
        0.09 um of that edge (``tests/test_comparator_layout.py``), and the PMOS gate contacts
        sit 0.27 um above it. The mirrored pixel tile ``pfm_pixel_2x2`` passes DRC on the full
@@ -297,7 +306,7 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - The keep-out is the aperture plus 0.5 um on each side, with D1's contacts in one row
        outside it.
      - The ``light path`` rule of ``snopix check`` on the photodiode and its tile, with the
-       planted fault ``no_fill_block``. The ``keep-out`` check of ``snopix.floorplan`` finds D1's
+       planted fault ``no_fill_block``. The ``keep-out`` check of the retired block plan found D1's
        nearest contact or Metal1 0.505 um outside the keep-out. The pixel generator refuses a
        keep-out that reaches D1's contact column, and its build fails if any Metal1 to Metal4
        of the pixel or the comparator lies in the keep-out; ``tests/test_pixel_layout.py``
@@ -307,12 +316,118 @@ dantenna card", which found the same current for every diode area from 0.01 um2 
      - medium
      - A doubled D1 overlapped the reset pair. The reset pair moves beside the output pair, and
        the doubled description is a case that must build clean through DRC and LVS.
-     - The ``doubled D1`` check of ``snopix.floorplan``: a 5.765 um D1 fits beside the other
+     - The ``doubled D1`` check of the retired block plan: a 5.765 um D1 fitted beside the other
        blocks (packed height 8.94 um). In the layout the reset pair sits above the output pair
        in the left column, and D1 grows from the upper right corner, so a 5.09 um D1 fits. The
        sweep builds ``pfm_pixel_double_pd`` from the fault's patch and judges it by DRC and LVS
        (``make sweep``), and the fault is caught by ``f_20pa_standin`` on the extracted pixel
        (report "Pixel layout").
+
+Findings of the third plan review
+---------------------------------
+
+The third reading of the plan covered what the release still needs after the pixel layout: the
+column, the tiler and the array, the sizing script and the estimator, the views and the 0.6 V
+supply. Most of its findings bind parts that are not built yet, and those parts carry
+``brief:`` rows in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case and fix
+     - Covered by
+   * - 25
+     - A salicide block over D1 turns it into a Schottky diode for the sign-off
+     - high
+     - The kit's Magic CIF input rules build the layer ``schottkyarea`` from Recog.diode and
+       SalBlock, so a blocked dantenna extracts as a Schottky device, and neither LVS nor the
+       extracted benches would see a photodiode. D1 stays silicided, as the kit's PCell draws it.
+     - The photodiode primitive has no SalBlock option, so D1 is the kit's silicided dantenna,
+       and LVS of ``pfm_pixel`` against its schematic (Magic extraction) holds it. With SalBlock
+       added over the photodiode cell right of its contacts, Magic extracted a dantenna of
+       0.43 um x 2.9 um, the contact strip alone, and LVS failed (a DRC and LVS run on the cell of
+       commit 594e891 with the block added, not committed). The pixel's datasheet states the
+       silicided diode and its reason under Limitations.
+   * - 26
+     - The array bench's cost was a guess
+     - high
+     - A study array took 775 s of CPU at tt and 360 s at ff and 85 C on the kit's card for 32
+       resets, about 26 minutes on 2 cores for five decks, and its operating point failed without
+       an ``.ic`` on every PD. The budget gives the bench 26 minutes, every PD starts from ``.ic``
+       at VR and the window ends at the 33rd reset counted in the deck.
+     - Later part: ``array_count`` and the CI time of the array. Not built yet.
+   * - 27
+     - The pixel fails at 0.6 V at two corners
+     - medium
+     - At ss and -20 C the tail is in triode and the loop stalls in a partial reset, and at ff and
+       85 C M1 puts 3.3 pA into PD near V-, so the range is 26 dB. Levels per supply (VR 0.35 V,
+       VTH at VDD/4, IREF 50 nA below 0.9 V) fix the cold corner, and ff and 85 C gets three
+       recorded attempts.
+     - Later part: the low-supply levels and their attempt records. Not built yet. The stretch
+       rows at 0.6 V are run at every sign-off.
+   * - 28
+     - A 4x4 array cannot meet the kit's global Metal5 density on its own
+     - medium
+     - The shield covers nearly all of the array, against at most 60 % Metal5 over a chip
+       (M5.k). Density is judged only on a finished tile, and the array's datasheet gives each
+       metal's density against the kit's global limits.
+     - Later part: the array's datasheet. Not built yet.
+   * - 29
+     - The one-shot's pulse ends with the column pulse
+     - high
+     - A gate of S and not S_d gave no OUT for a 15 ns reset on a 10 fF line and 42.3 ns for a
+       31 ns reset at ss and -20 C. The column uses a set-reset one-shot, and ``column_pulse``
+       runs with 10 fF and 30 fF.
+     - Later part: ``pfm_column`` and ``column_pulse``. Not built yet. ``pixel_rate`` now prints
+       the width of RST (``rst_ns``), from which the pulse pattern of the column bench is set.
+   * - 30
+     - The signed-off Schmitt trigger does not fit the column, and the chain has no VBN
+     - medium
+     - A Schmitt trigger with the X1 sizes is refused at a 9.60 um pitch (1.68 um short), and
+       ``starved_inverter`` starves its pull-up from VBP only. The column gets its own Schmitt
+       description and a chain starved from VBP.
+     - Later part: DRC, LVS and ``column_pulse`` of ``pfm_column``. Not built yet.
+   * - 31
+     - The array's straps have no room in the drawn pixel
+     - medium
+     - No full-width track is free on Metal2 to Metal4, and ROW, COL and VR share one 0.6 um
+       corridor. The pixel declares array lines that join by abutment, and a 2x2 tile that joins
+       by abutment is signed off before the array.
+     - Later part: the re-routed pixel, its tile and ``snopix check``. Not built yet.
+   * - 32
+     - The count window always misses the last pulse
+     - medium
+     - OUT rises 24 ns to 33 ns after COL falls, so a window closed at the 32nd reset counts 31.
+       The window ends at the 33rd reset and the OUT pulses that start before it are compared
+       with 32.
+     - Later part: ``array_count`` and its count script. Not built yet.
+   * - 33
+     - A salicide-blocked dantenna is not a dantenna in either of the kit's LVS readings
+     - medium
+     - The kit's KLayout LVS deck takes SalBlock out of the diode's marker
+       (``antenna_d_mk = recog_diode.not(antenna_d_exc)``, with ``antenna_d_exc`` holding
+       SalBlock), so only the silicided contact strip, about 12 % of D1, would count as the
+       device. The photodiode draws no SalBlock, and the pixel's datasheet states the silicided
+       diode.
+     - Read in the kit's KLayout LVS deck and not run. Covered by the photodiode primitive having
+       no SalBlock option and by the same line of the pixel's datasheet.
+   * - 34
+     - The tiled shield is one plate wider than Slt.i allows
+     - medium
+     - Sixteen pixels with Metal5 to their edges merge into a 38.40 um x 38.64 um plate. The array
+       draws slits over the pixel boundaries with a lower metal under each, and ``snopix check``
+       judges the widest unslit plate.
+     - Later part: ``snopix check`` on the array. Not built yet.
+   * - 35
+     - The CI budget table added up to 61 minutes
+     - medium
+     - The table now takes the measured time of all that exists, 26 minutes for the array and 10
+       for the rest, about 50 minutes, and an overrun is recorded as a miss.
+     - CI_35_PLACEHOLDER
 
 Cases found on the pixel schematic
 ----------------------------------
@@ -432,10 +547,11 @@ Cases found on the pixel layout
    * - P4
      - The sign-off's extraction reads a salicide-blocked D1 as a Schottky diode
      - The kit's Magic rules take Recog.diode under SalBlock as a Schottky diode, so the blocked
-       photodiode would not extract as a dantenna. The kit's KLayout LVS rules derive a dantenna
-       without looking at SalBlock (read in the rule deck, not run).
-     - ``brief:photodiode_salblock`` in ``signoff/pending``.
-     - not built
+       photodiode would not extract as a dantenna. The kit's KLayout LVS deck takes SalBlock out of
+       the diode's marker, so only the silicided contact strip would count (findings 25 and 33 of
+       the third review).
+     - The photodiode primitive has no SalBlock option. Findings 25 and 33.
+     - closed: D1 stays silicided, stated in the pixel's datasheet
    * - P5
      - A reset stops short when REL stalls as the latch releases
      - With X3 as a plain inverter (MN3 0.90 um), sample 57 of 200 at ff_cold on the extracted

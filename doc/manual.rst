@@ -782,7 +782,7 @@ substrate is left out of the rows of the net that the p-taps tie it to, because 
 node. A layout whose database unit is not 1 nm is scaled to 1 nm.
 
 An input that cannot be estimated is refused with one line on standard error,
-``refused <file>: <reason>``, exit status 1, and no table.
+``snopix extract: <file>: <reason>``, exit status 1, and no table.
 
 .. list-table::
    :header-rows: 1

@@ -37,13 +37,15 @@ def command_check(arguments):
     return run(arguments.gds, arguments.cells)
 
 
+@missing.one_line("snopix extract")
 def command_extract(arguments):
     from .extract import ExtractError, estimate, table
 
+    missing.kit()
     try:
         report = estimate(arguments.gds, arguments.net, arguments.magic)
     except ExtractError as error:
-        print(f"refused {error}", file=sys.stderr)
+        print(f"snopix extract: {error}", file=sys.stderr)
         return 1
     print(table(report))
     return 0

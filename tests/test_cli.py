@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 COMMANDS = {
     "build": ["snopix.cli", "build", "--out", "OUT", "cells/schmitt.yaml"],
     "check": ["snopix.cli", "check", "GDS"],
+    "extract": ["snopix.cli", "extract", "GDS"],
     "cards": ["snopix.cards", "--out", "OUT/dantenna_no_breakdown.lib"],
     "schematic": ["snopix.schematic", "--out", "OUT", "xschem/pfm_bias.sch"],
     "sweep": ["snopix.sweep", "--out", "OUT", "--required", "cells/schmitt.yaml"],
@@ -52,7 +53,7 @@ def one_line(result, program, *parts):
     return lines[0]
 
 
-PROGRAMS = {"build": "snopix build", "check": "snopix check", "cards": "snopix.cards",
+PROGRAMS = {"build": "snopix build", "check": "snopix check", "extract": "snopix extract", "cards": "snopix.cards",
             "schematic": "snopix.schematic", "sweep": "sweep", "benchmark": "snopix.benchmark",
             "datasheet": "datasheet"}
 
@@ -91,6 +92,9 @@ def test_without_xschem(name, words, tmp_path, gds):
      ["cells/absent.yaml: no such file"]),
     ("check", ["snopix.cli", "check", "GDS", "build/absent.gds"], ["build/absent.gds: no such file"]),
     ("check", ["snopix.cli", "check", "--cells", "absent", "GDS"], ["absent: no such folder"]),
+    ("extract", ["snopix.cli", "extract", "build/absent.gds"], ["build/absent.gds: no such file"]),
+    ("extract", ["snopix.cli", "extract", "GDS", "--magic", "absent.tech"],
+     ["absent.tech: cannot read the Magic extraction file"]),
     ("cards", ["snopix.cards", "--out", "OUT/x.lib", "--source", "absent.lib"], ["absent.lib: cannot read"]),
     ("schematic", ["snopix.schematic", "--out", "OUT", "xschem/absent.sch"], ["xschem/absent.sch: no such schematic"]),
     ("sweep", ["snopix.sweep", "--out", "OUT", "--required", "cells/schmitt.yaml", "--optional", "absent.yaml"],

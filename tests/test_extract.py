@@ -258,7 +258,7 @@ def refused(capsys, *arguments):
     out, err = capsys.readouterr()
     assert code != 0
     assert out == ""
-    assert err.startswith("refused ") and err.count("\n") == 1, err
+    assert err.startswith("snopix extract: ") and err.count("\n") == 1, err
     return err
 
 
