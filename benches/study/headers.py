@@ -8,9 +8,11 @@ ROOT = Path(__file__).resolve().parents[2]
 MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
-def header(process, temp, vdd=1.2, seed=1, mismatch=False, title=None):
+def header(process, temp, vdd=1.2, seed=1, mismatch=False, title=None, more_options=""):
     with open(ROOT / "signoff" / "pfm.toml", "rb") as handle:
         options = tomllib.load(handle)["spice"]["options"]
+    if more_options:
+        options = f"{options} {more_options}"
     suffix = "_mismatch" if mismatch else ""
     return "\n".join([
         f"* {title or f'{process} {temp} C {vdd} V'}",
