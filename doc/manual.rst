@@ -431,12 +431,16 @@ and no figure, and its row fails for want of one. On the PDK's card the dark cur
 rate four- to twelvefold, and the stop keeps those runs as short as the others (1.0 s instead of
 9.5 s at ff and 85 C).
 
-About one mismatch sample in a thousand stops with ``Timestep too small`` on D1's internal node
-near the first reset, with a fixed window as well as with the counter (sample 85 at ss_cold with
-the window, sample 150 with the counter, in 1000 samples each). A ``stop`` resumed at every edge
-of RST did worse (2 of 400 samples) and was dropped. A failed sample voids its mismatch row, so a
-change to the netlist, which reassigns the random draws, can turn up such a sample among the 40
-of a corner.
+About one transient run in a thousand or two stops with ``Timestep too small``, and ngspice names
+D1's area diode. The stops come where a slow phase ends in a fast event after the step has grown,
+at the comparator's decision or as RST falls at the end of a reset. On the extracted pixel, mismatch
+sample 183 at ss_cold stops at the end of its first reset (one stop in 1800 runs), and the upper
+VDD rail of commit 1b36beb stopped the stand-in sweep at ss_cold at 164 ms. A stopped run gives no
+figure and voids its row, so a change of the wiring or of the instance order, which draws other
+values, can bring a stop into the sign-off's own runs. No simulator setting was found that removes
+the stops. ``rshunt`` from 1e15 to 1e18, a tighter ``vntol``, the KLU solver and other options
+either keep them or clear them and stop other runs at about the same rate, and a ``stop`` resumed
+at every edge of RST stopped 2 samples of 400 (report "Timestep failures").
 
 The own rows of the pixel are written in ``signoff/pfm.toml``. The rows at 0.6 V are stretch rows.
 
