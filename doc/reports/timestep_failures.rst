@@ -36,7 +36,7 @@ Where the runs stop
      - ``mismatch_samples.py --corners ss_cold --seeds 150`` on the schematic of commit 594e891
      - no stop, 4.961 kHz
    * - Schematic, sample 85 at ss_cold (fixed window)
-     - the same with ``--seeds 85`` (the counter deck, the window deck no longer exists)
+     - the same with ``--seeds 85``, with the counter, since the fixed-window deck no longer exists
      - no stop, 5.395 kHz
 
 Both stops on the extracted pixel come where a slow phase ends in a fast event, after the step
