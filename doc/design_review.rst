@@ -427,7 +427,9 @@ supply. Most of its findings bind parts that are not built yet, and those parts 
      - medium
      - The table now takes the measured time of all that exists, 26 minutes for the array and 10
        for the rest, about 50 minutes, and an overrun is recorded as a miss.
-     - CI_35_PLACEHOLDER
+     - The CI time of the array issue, when ``array_count`` is built. The whole of ``.ci/run``
+       as built so far took 16.3 min on a clean clone of commit 78cbbe6 pinned to two cores,
+       with other runs loading the machine's remaining cores (manual, section CI budget).
 
 Cases found on the pixel schematic
 ----------------------------------
@@ -465,8 +467,14 @@ numbered apart from the review findings.
        at every corner on both cards. On the extracted pixel, sample 183 of 200 at ss_cold stopped
        the same way, and a Metal4 VDD rail along the upper edge (commit 1b36beb) made the nominal
        stand-in sweep at ss_cold stop at 164 ms, which failed ``linear_range_standin``, so the
-       rail was taken out again (report "Pixel layout").
-     - open, named in the pixel report
+       rail was taken out again (report "Pixel layout"). Sample 183 at ss_cold on the extracted
+       pixel (one stop in 1800 runs) and the sweep on the rail of commit 1b36beb still stop with
+       the sign-off's options. ``rshunt`` from 1e15 to 1e18, ``vntol``, ``klu``, ``itl4``,
+       ``trtol`` and other options each either keep these stops or clear them and stop other
+       runs at about the same rate, and a step limit of 100 ns over the whole ``pixel_rate`` run
+       cannot be given to the sweep, so ``[spice] options`` is unchanged (report "Timestep
+       failures on D1", ``benches/study/compare_runs.py`` on five sign-off runs).
+     - open, listed in the report "Timestep failures on D1"
    * - P3
      - Forty samples leave sigma/mean uncertain by about a point
      - The same circuit gave 3.0 % at tt with the xschem netlist's device order and 4.2 % with

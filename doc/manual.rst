@@ -705,7 +705,9 @@ for them, and 40 mismatch samples at each corner for the rate benches.
 The whole of ``.ci/run`` on a clean clone of commit 0400f6d with an empty HOME, pinned to two
 cores (``taskset -c 0,1``), took 11.0 min (pytest 63 s). With the pixel and the bias cell laid out
 and every pixel bench on the extracted pixel, the same run on commit d7870be took 12.7 min
-(761 s). The times above were taken on the schematic; the benches were not timed one by one on
+(761 s). With the parasitic estimator, the CLI tests and the pixel with a one-space aperture in
+the sweep, the same run on commit 78cbbe6 took 16.3 min (pytest 67 s, the sign-off's benches
+824 s), while other runs loaded the machine's remaining cores. The times above were taken on the schematic; the benches were not timed one by one on
 the extracted pixel. The array's ``array_count`` is not built yet and must fit the remaining
 47 min.
 
