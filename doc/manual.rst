@@ -452,7 +452,7 @@ figure and voids its row, so a change of the wiring or of the instance order, wh
 values, can bring a stop into the sign-off's own runs. No simulator setting was found that removes
 the stops. ``rshunt`` from 1e15 to 1e18, a tighter ``vntol``, the KLU solver and other options
 either keep them or clear them and stop other runs at about the same rate, and a ``stop`` resumed
-at every edge of RST stopped 2 samples of 400 (report "Timestep failures").
+at every edge of RST stopped 2 samples of 400 (report "Timestep failures on D1").
 
 The own rows of the pixel are written in ``signoff/pfm.toml``. The rows at 0.6 V are stretch rows.
 
@@ -707,9 +707,9 @@ cores (``taskset -c 0,1``), took 11.0 min (pytest 63 s). With the pixel and the 
 and every pixel bench on the extracted pixel, the same run on commit d7870be took 12.7 min
 (761 s). With the parasitic estimator, the CLI tests and the pixel with a one-space aperture in
 the sweep, the same run on commit 78cbbe6 took 16.3 min (pytest 67 s, the sign-off's benches
-824 s), while other runs loaded the machine's remaining cores. The times above were taken on the schematic; the benches were not timed one by one on
-the extracted pixel. The array's ``array_count`` is not built yet and must fit the remaining
-47 min.
+824 s), while other runs loaded the machine's remaining cores. The times above were taken on
+the schematic, and the benches were not timed one by one on the extracted pixel. The array's
+``array_count`` is not built yet and must fit the remaining 43 min.
 
 Layout checks
 -------------
