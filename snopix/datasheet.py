@@ -35,8 +35,8 @@ SUMMARY = {
     "pfm_pixel": (
         "The cell is the pulse-frequency-modulation pixel. The photocurrent discharges D1 from VR until PD "
         "falls to V-, where the comparator X1 flips, REL falls, X3 raises RST and the NMOS pair "
-        "M1A and M1B resets PD to VR. X1 releases at V+, and the starved pull-up MS holds the reset for a "
-        "few tens of ns. While RST is high, M2 pulls COL low through the row select M3. The rate is about "
+        "M1A and M1B resets PD to VR. X1 releases at V+, and the starved pull-up MS sets the width of "
+        "the reset. While RST is high, M2 pulls COL low through the row select M3. The rate is about "
         "4 kHz at 20 pA and scales with the photocurrent."
     ),
     "starved_inverter": (
